@@ -1,0 +1,46 @@
+# ==============================================================================
+# Makefile   layouts, tests and sign-off of blotile and npath_bpf
+# ==============================================================================
+
+ifndef PDK_ROOT
+$(error PDK_ROOT is not set; it must hold ihp-sg13g2)
+endif
+export PDK := ihp-sg13g2
+
+CELLS   := sw_nmos cmim_unit rppd_unit
+LIBRARY := $(wildcard lib/blotile/*.tcl)
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+GDS     := $(CELLS:%=build/%.gds)
+
+.PHONY: all test check signoff pending clean
+
+all: $(GDS)
+
+# ------------------------------------------------------------------------------
+# Layouts
+# ------------------------------------------------------------------------------
+
+build/%.gds: layout/%.tcl layout/make_cell.tcl $(LIBRARY) | build
+	cd build && CELL_SCRIPT=../$< magic -dnull -noconsole -rcfile $(MAGICRC) \
+	    ../layout/make_cell.tcl </dev/null >$*.log 2>&1 || { cat $*.log; exit 1; }
+
+build:
+	mkdir -p build
+
+# ------------------------------------------------------------------------------
+# Tests and sign-off
+# ------------------------------------------------------------------------------
+
+test:
+	tclsh tests/run.tcl
+
+signoff: all
+	signoff run signoff/npath_bpf.toml
+
+pending:
+	@cat signoff/pending
+
+check: test signoff
+
+clean:
+	rm -rf build

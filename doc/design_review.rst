@@ -1,0 +1,312 @@
+=======================
+npath_bpf design review
+=======================
+
+``npath_bpf`` is a pseudo 8-path switched-capacitor bandpass filter for IHP
+SG13G2. A series rppd resistor feeds eight NMOS switches, each of which
+connects one cap_cmim capacitor to the common node, and the eight
+non-overlapping phases come from a ring VCO of eight differential cells and
+eight XOR gates, with replica bias on the PMOS loads. This document tracks the
+findings against the plan and gives, for each, the fix and the test or run
+that must cover it. At this stage only the blotile library and the leaf
+layouts ``sw_nmos``, ``cmim_unit`` and ``rppd_unit`` exist. The covering
+tests and runs below are therefore on the pending list under the keys given.
+
+
+1. Findings on the plan
+=======================
+
+The findings on the plan are listed in the following table. A row key of the
+form ``npath_bpf:spec:ROW`` is a specification row that stands pending until
+its bench exists.
+
+.. list-table:: Findings on the plan
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - At ss_hot and 500 MHz with R = 1.5 kOhm, a 10 um switch (191 Ohm at
+       ss_hot) and 140 fF at node X give 13.3 dB to 14.9 dB of rejection and
+       3.9 dB of loss. A 20 um switch restores the rejection at 5.3 dB of
+       loss. Cx also moves the centre about 2.4 MHz below the clock.
+     - serious
+     - R is lowered to 0.5 kOhm with C = 13.5 pF per path and a switch of
+       about 45 um, at the same N*R*C (2.5 dB and 17.8 dB in a probe at
+       ss_hot). The sizing script takes Ron at ss_hot and the whole of Cx.
+       Loss and rejection are read at the fitted centre, and the
+       centre_offset row bounds the centre against the clock.
+     - Not built yet. Sizing-script test under ``unbuilt:sizing_script`` and
+       tones bench under ``unbuilt:bench:tones``, for
+       ``npath_bpf:spec:insertion_loss_300``, ``_400``, ``_500``,
+       ``npath_bpf:spec:rejection_300``, ``_400``, ``_500`` and
+       ``npath_bpf:spec:centre_offset``.
+   * - R2
+     - The tail node follows VDD, so a plain tail source changes its current
+       by 1.2% to 5.8% for a 60 mV step (L from 0.5 um to 2 um, tt and
+       ss_hot). The replica loop holds the swing but not the current, and
+       finite loop gain adds about 0.5%.
+     - serious
+     - A second OTA holds the tail reference device at the replica's tail
+       voltage, so the reference and the ring tails share VGS and VDS. The
+       loop gain is at least 46 dB, and a budget by mechanism totals 0.8%.
+       A ring probe at tt with ideal amplifiers moved 1.5% per 60 mV with a
+       fixed tail bias and less than 0.05% with the held tail reference.
+     - Not built yet. Pushing study under ``unbuilt:study:pushing``, pushing
+       bench under ``unbuilt:bench:pushing`` for
+       ``npath_bpf:spec:pushing_300`` and ``npath_bpf:spec:pushing_500``, and
+       the replica fault under ``unbuilt:fault:replica_removed:pushing_500``.
+   * - R3
+     - Separate 40 ns tuning runs restart the ring at each point. The ring
+       needs 5 to 10 periods to grow and may not start at VCTRL = 0.1 V, and
+       a period measure that finds no edges voids the run. fo_low, fo_high
+       and tuning_monotonic then fail together on a working design.
+     - serious
+     - One transient with a kicked start, VCTRL stepped and each step held
+       until the loops settle. A point where the ring stops prints 0 MHz.
+       The V-to-I has an offset so that the ring runs at 0.1 V, and
+       tuning_monotonic requires oscillation at each point.
+     - Not built yet. Tuning bench under ``unbuilt:bench:tuning`` and its
+       test on a deck whose ring stops at low control under
+       ``unbuilt:measure_tests``, for ``npath_bpf:spec:fo_low``,
+       ``npath_bpf:spec:fo_high`` and ``npath_bpf:spec:tuning_monotonic``.
+   * - R4
+     - With the replica removed, VPG is fixed and the cell delay (about
+       0.69*Rp*C) hardly depends on the tail current. The secant search
+       divides by a slope near zero, throws VCTRL out of range and crashes
+       the run, which does not count as a catch.
+     - serious
+     - Tuning starts from a committed table of VCTRL against Fo and makes at
+       most two secant steps, clamped to 0.1 V to 1.0 V with a bisection
+       fallback. The remaining tuning error is printed, and the benches
+       print their figures when the target is missed.
+     - Not built yet. Replica fault entry on pushing_500 under
+       ``unbuilt:fault:replica_removed:pushing_500``, with
+       ``npath_bpf:spec:pushing_500``.
+   * - R5
+     - A VDD ramp excites only the common mode, so the differential modes
+       grow from the same round-off in each run. At low control the stage
+       gain of 4.5 to 6 exceeds the 2.6 that the third mode needs, and a
+       ramp start says nothing about that mode.
+     - serious
+     - The startup bench adds a start at VCTRL = 0.1 V seeded by ``.ic``
+       with the third-mode pattern, besides the ramps at 0.1 V and 1.0 V.
+     - Not built yet. Startup bench under ``unbuilt:bench:startup`` for
+       ``npath_bpf:spec:startup`` and ``npath_bpf:spec:startup_time``, and
+       the seeded start over mismatch under ``unbuilt:make_mc``.
+   * - R6
+     - The first CI estimate of 100 CPU minutes left out the tuning
+       searches, the rows at two Fo, the slower extracted netlists and the
+       fault re-runs. A recount gives 210 to 370 CPU minutes, over two hours
+       on two cores, because a fault re-runs its row at all corners.
+     - serious
+     - Rows are split by Fo so that a fault re-runs one point. Tuning starts
+       from a committed table, and Monte Carlo runs at one Fo. The budget is
+       about 245 CPU minutes with a goal of 110, measured on the first
+       extracted command circuit and on the first full-block run.
+     - Not built yet. Budget report, renewed at steps 4, 5 and 8, under
+       ``unbuilt:budget_report``.
+   * - R7
+     - signoff fails a figure that meets a lone maximum only by being
+       negative. spur_dbc and pn_dbc_hz would fail at any value, and a
+       signed shift would fail on the downward step.
+     - minor
+     - The locked limits define shift_pct as a magnitude. The two stretch
+       figures are negative by nature and are listed in ``as_printed`` of
+       their benches.
+     - Not built yet. Ripple, phase-noise and pushing benches under
+       ``unbuilt:bench:ripple``, ``unbuilt:bench:phasenoise`` and
+       ``unbuilt:bench:pushing``, for ``unbuilt:spec:ripple_spur``,
+       ``unbuilt:spec:phase_noise``, ``npath_bpf:spec:pushing_300`` and
+       ``npath_bpf:spec:pushing_500``.
+   * - R8
+     - An opened XOR output leaves its buffer input floating near 0.68 V,
+       the switching point, and the switch sticks on or off depending on
+       parity and corner. If phase 0 is opened, the clock measure fails.
+     - minor
+     - The fault opens a phase other than the one the benches time the clock
+       from. The eight phase lines are labelled in the top cell, and the
+       faulted netlist is simulated at each corner before its entries are
+       written.
+     - Not built yet. Fault entries under ``unbuilt:fault:xor_open:lvs``,
+       ``unbuilt:fault:xor_open:q`` and
+       ``unbuilt:fault:xor_open:rejection_400``.
+   * - R9
+     - A settle of 5*tau taken from typical values is only 3.5 to 4.4 tau at
+       ss_hot, which leaves 0.1 dB to 0.25 dB of error.
+     - minor
+     - The tones bench settles for 5*tau of the worst corner (about
+       380 ns).
+     - Not built yet. Step-halving and long-settle comparison in the tones
+       bench test under ``unbuilt:bench:tones`` and
+       ``unbuilt:measure_tests``.
+   * - R10
+     - A step-halving tolerance of 1% on a 10 ps gap is 0.1 ps, below the
+       interpolation error at a 50 ps step.
+     - minor
+     - gap_ps has an absolute tolerance of 1 ps, and the designed gap lies
+       above it plus the mismatch spread.
+     - Not built yet. Phases bench test under ``unbuilt:bench:phases`` and
+       ``unbuilt:measure_tests``.
+   * - R11
+     - -100 dBc/Hz at 1 MHz offset and 400 MHz is about 1.25 ps rms period
+       jitter (see the note below), too small to separate from the
+       simulator's numerical edge scatter in a plain noisy transient.
+     - minor
+     - trnoise sources are scaled up by a known factor, a noise-off run is
+       subtracted, and the linearity in the factor is checked.
+     - Not built yet. Phase-noise bench and its test against ``.noise`` on
+       a static case under ``unbuilt:bench:phasenoise``.
+   * - R12
+     - A pushing of 1% per 60 mV gives a ripple spur near -24 dBc, and
+       -40 dBc needs about 0.15% per 60 mV at 10 MHz. A window tied to the
+       clock leaks the tone into the spur bins at about -46 dBc.
+     - minor
+     - The window is a multiple of 100 ns with the tone on its grid. The
+       stretch row is kept as written and is expected to stay unmet until
+       the bias loops are fast enough at 10 MHz (see S5).
+     - Not built yet. Ripple bench under ``unbuilt:bench:ripple``, for
+       ``unbuilt:spec:ripple_spur``.
+   * - R13
+     - The pushing steps reach 1.08 V and 1.32 V, outside the specified
+       range of 1.14 V to 1.26 V.
+     - minor
+     - No fix. The steps are kept on purpose as a stricter condition of the
+       specification, and the headroom at 1.08 V, ss, 125 C is part of the
+       pushing study.
+     - Not built yet. Pushing bench under ``unbuilt:bench:pushing`` and
+       study under ``unbuilt:study:pushing``, for
+       ``npath_bpf:spec:pushing_300`` and ``npath_bpf:spec:pushing_500``.
+
+The R11 case was first stated as 1.3 fs. For phase noise falling at
+20 dB/decade, the period jitter is sqrt(L) * fm / Fo^1.5, which gives 1.25 ps
+for L = -100 dBc/Hz, fm = 1 MHz and Fo = 400 MHz. The fix does not depend on
+the value.
+
+
+2. Second review cases
+======================
+
+The five cases below were assessed by reading the plan and by arithmetic.
+Nothing was simulated for them at this step. The part that each case
+concerns is not built yet, and its rule is written into the part's
+description on the pending list, as given in the following table.
+
+.. list-table:: Second review cases
+   :header-rows: 1
+   :widths: 5 30 8 37 20
+
+   * - ID
+     - Case
+     - Assessment
+     - Rule in the part's description
+     - Status
+   * - S1
+     - CI runs only tt, ss_hot and ff_cold, and the crossings run once on
+       schematics with the shortest bench, before any command-circuit
+       layout exists. A phase gap or pushing shift that fails only at sf,
+       fs or ss at -40 C on the extracted block passes every row.
+     - Holds
+     - After the top-level layout, the benches of all binding rows run on
+       the extracted netlist at the crossings, including ss at -40 C at
+       1.08 V and sf and fs. A failure stays on the pending list, which
+       blocks release.
+     - Not built yet, ``unbuilt:crossings_extracted``
+   * - S2
+     - The startup run is budgeted at 200 ns with a 100 ns ramp, so the
+       reported time cannot exceed 100 ns against the 500 ns limit. A slow
+       settle is taken as final and passes.
+     - Holds
+     - The run lasts at least 1 us past the ramp. A final period is
+       accepted only if two windows at least 300 ns apart agree within
+       0.1%, and otherwise a failing time is printed. The CPU budget counts
+       about 1.2 us per startup run.
+     - Not built yet, ``unbuilt:bench:startup``
+   * - S3
+     - The short form puts a tone on the clock frequency, where clock
+       feedthrough from unequal paths and the tone's own mirror fall in the
+       same bin. The peak gain then depends on leakage and on the tone's
+       phase against the clock.
+     - Holds
+     - No tone sits on the clock frequency. The centre tone moves to a free
+       grid bin inside the passband, with T lengthened if needed, no tone
+       sits on the mirror 2*Fo - f of another, and the fit gives the peak.
+       The full sweep follows the same rule.
+     - Not built yet, ``unbuilt:bench:tones``
+   * - S4
+     - The noise sources are sized from one delay cell only. Noise of the
+       bias circuit reaches all eight cells at once through VBN and VPG and
+       moves Fo directly.
+     - Holds
+     - Noise sources are added for the V-to-I, the mirrors, the tail
+       reference, the replica, the OTAs and the IREF mirror, sized from
+       ``.noise`` of the bias circuit at VBN and VPG. Their share is printed
+       separately.
+     - Not built yet, ``unbuilt:bench:phasenoise``
+   * - S5
+     - The pushing budget of 0.8% per 60 mV allows a 10 MHz ripple spur far
+       above the -40 dBc stretch row, and the ripple bench first runs after
+       the bias loops are laid out.
+     - Holds, with one addition
+     - The ripple bench runs on the command-circuit schematic at the
+       command-circuit step. The stretch row has a budget of 0.15% per
+       60 mV at 10 MHz, and the bandwidths of both bias loops are derived
+       from it.
+     - Not built yet, ``unbuilt:bench:ripple``
+
+2.1 Assessment
+--------------
+
+**S1.** The plan runs the crossings at step 6 on schematics, one step before
+the command-circuit layout, and not on an extracted netlist. Phase k ends and
+phase k+1 begins on the same converter edge, and the gap is the difference
+between the falling and rising paths through the XOR and buffer. With edges
+near 30 ps, a 10% to 20% imbalance between NMOS and PMOS at sf or fs moves the
+gap by 3 ps to 6 ps, enough to consume a margin of a few picoseconds. The tail
+headroom (about 0.48 V) is quoted only at ss, 125 C, 1.08 V, while thresholds
+are highest at -40 C, and neither CI nor the pushing bench reaches ss at -40
+C.
+
+**S2.** A 200 ns run with a 100 ns ramp leaves 100 ns after the ramp. For a
+period error of 20% that decays with 300 ns, the true time to 1% is 300 ns *
+ln(20) = 899 ns. At the end of the run the error is still 14.3%, and with that
+period taken as final the 1% band is entered at about 77 ns, which passes.
+Under the new rule, windows at 700 ns and 1000 ns after the ramp read 1.94%
+and 0.71% and disagree by far more than 0.1%, and a failing time is printed.
+Nine startup runs (three starts at three corners) of 1.2 us at 0.4 s per ns
+take about 72 CPU minutes instead of 12, which raises the CI estimate from
+about 245 to about 305 CPU minutes.
+
+**S3.** A 10 mV tone with 4.3 dB of loss gives 6.10 mV. An in-phase leakage of
+0.5 mV makes 6.60 mV, which reads as 3.6 dB and passes the 4 dB row. A
+least-squares fit of the second-order response (Q = 37 at 400 MHz) with the
+peak tone 8.2% high and the other four tones exact gives Q = 40.1 for a fit in
+dB and 41.6 for a linear fit, 8% to 12% high, and both pass the row at 40.
+With the plan's bandwidth of 5.9 MHz, a 200 ns window has 5 MHz bins and no
+free bin inside the passband other than Fo. T must therefore grow to about 400
+ns (2.5 MHz bins), which adds about 12 CPU minutes over the nine tones runs.
+
+**S4.** A device at 50 uA with gm/I = 10/V has gm = 0.5 mS and a relative
+current noise of 4kT*gm/I^2 = 3.3e-15 per Hz at 300 K. Fo follows the tail
+current with a sensitivity of one, and bias noise is common to all eight
+tails. At 400 MHz this gives L(1 MHz) = Fo^2 * 3.3e-15 / (2 * (1 MHz)^2) =
+-95.8 dBc/Hz (-97.5 dBc/Hz with a noise factor of 2/3). Three such devices
+give about -91 dBc/Hz, against the -100 dBc/Hz limit. The tail noise of a
+single cell is averaged over eight independent cells and counts 9 dB less.
+Filtering VBN or VPG helps little, because 1% settling within 500 ns needs a
+time constant under about 110 ns (a corner above about 1.5 MHz), which removes
+at most 2 dB at 1 MHz.
+
+**S5.** A budget of 0.8% per 60 mV is 0.27% for 20 mV, or 1.07 MHz at 400 MHz.
+At 10 MHz the modulation index is beta = 0.107, and each sideband is at
+20*log10(beta/2) = -25.5 dBc, 14.5 dB above the limit. The stored signal is
+demodulated and remodulated by the same clock. The clock's phase modulation
+therefore reaches VOUT high-passed by the baseband pole near 3 MHz, which
+passes 96% at 10 MHz. The -40 dBc row needs beta = 0.02, which is 0.2 MHz or
+0.05% for 20 mV and 0.15% per 60 mV. The junction and converter capacitance
+line of the pushing budget (0.2%) is not a loop effect and alone exceeds
+0.15%. That line must therefore be reduced as well as the loop bandwidths set.

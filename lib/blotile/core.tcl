@@ -1,0 +1,287 @@
+# ==============================================================================
+# core.tcl   shapes, labels, parameters and cut arrays
+# ==============================================================================
+
+namespace eval blotile {
+    variable backend magic
+    variable shapes  {}
+    variable labels  {}
+
+    # Cut generation of the kit's Magic output style: border, cut size and
+    # space in nm, and the space used once a region exceeds the large-array
+    # size in both directions.
+    variable cuts [dict create \
+        ndc    {0   160 180 1510 200} \
+        pdc    {0   160 180 1510 200} \
+        pc     {0   160 180 1510 200} \
+        ptapc  {0   160 180 1510 200} \
+        ntapc  {0   160 180 1510 200} \
+        via1   {5   190 220 1420 290} \
+        via2   {5   190 220 1420 290} \
+        via3   {5   190 220 1420 290} \
+        via4   {5   190 220 1420 290} \
+        via5   {100 420 420 0    420} \
+        mimcc  {360 420 840 0    840}]
+
+    namespace export rule nm um rect label cut_array cut_fit params
+}
+
+# ------------------------------------------------------------------------------
+# Units and rules
+# ------------------------------------------------------------------------------
+
+# Geometry is kept in integer nm, so that sums of rule values stay on grid.
+proc blotile::nm {value} {
+    if {![string is double -strict $value]} {
+        error "blotile: '$value' is not a number" {} {BLOTILE VALUE}
+    }
+    set n [expr {round($value * 1000.0)}]
+    if {abs($value * 1000.0 - $n) > 1e-6 || $n % 5 != 0} {
+        error "blotile: $value um is off the 0.005 um grid" {} {BLOTILE GRID}
+    }
+    return $n
+}
+
+proc blotile::um {n} {
+    return [format %.3f [expr {$n / 1000.0}]]
+}
+
+proc blotile::rule {name} {
+    variable rules
+    if {![dict exists $rules $name]} {
+        error "blotile: no rule named $name" {} {BLOTILE NORULE}
+    }
+    return [dict get $rules $name]
+}
+
+# Rule value in nm, for length rules
+proc blotile::rn {name} {
+    return [nm [rule $name]]
+}
+
+proc blotile::snap_up {n} {
+    return [expr {(($n + 4) / 5) * 5}]
+}
+
+proc blotile::snap_down {n} {
+    return [expr {($n / 5) * 5}]
+}
+
+# ------------------------------------------------------------------------------
+# Parameters
+# ------------------------------------------------------------------------------
+
+# Reads -name value pairs against a dict of defaults. Every value must be a
+# positive number on grid, unless its default is an integer count, in which
+# case it must be a positive integer.
+proc blotile::params {what defaults arglist} {
+    if {[llength $arglist] % 2 != 0} {
+        error "blotile: $what: parameters come in -name value pairs" {} {BLOTILE PARAM}
+    }
+    set result $defaults
+    foreach {key value} $arglist {
+        set name [string trimleft $key -]
+        if {![string match -* $key] || ![dict exists $defaults $name]} {
+            error "blotile: $what: unknown parameter $key (known: [join [dict keys $defaults] {, }])" \
+                {} {BLOTILE PARAM}
+        }
+        dict set result $name $value
+    }
+    dict for {name value} $result {
+        set default [dict get $defaults $name]
+        if {[string is integer -strict $default]} {
+            if {![string is integer -strict $value] || $value < 1} {
+                error "blotile: $what: -$name must be a whole number of 1 or more, not '$value'" \
+                    {} {BLOTILE PARAM}
+            }
+        } else {
+            if {![string is double -strict $value] || $value <= 0} {
+                error "blotile: $what: -$name must be a positive length, not '$value'" \
+                    {} {BLOTILE PARAM}
+            }
+            nm $value
+        }
+    }
+    return $result
+}
+
+proc blotile::require {what condition message rulename} {
+    if {![uplevel 1 [list expr $condition]]} {
+        error "blotile: $what: $message ($rulename)" {} [list BLOTILE RULE $rulename]
+    }
+}
+
+# ------------------------------------------------------------------------------
+# Back end
+# ------------------------------------------------------------------------------
+
+# "magic" paints into the edit cell; "record" only keeps the shapes, for tests.
+proc blotile::use_backend {name} {
+    variable backend
+    if {$name ni {magic record}} {
+        error "blotile: unknown back end '$name'" {} {BLOTILE PARAM}
+    }
+    set backend $name
+    clear
+}
+
+proc blotile::clear {} {
+    variable shapes
+    variable labels
+    variable gds_extra
+    set shapes {}
+    set labels {}
+    set gds_extra {}
+}
+
+proc blotile::shapes {{layer *}} {
+    variable shapes
+    set found {}
+    foreach shape $shapes {
+        if {[string match $layer [lindex $shape 0]]} {
+            lappend found $shape
+        }
+    }
+    return $found
+}
+
+proc blotile::labels {} {
+    variable labels
+    return $labels
+}
+
+# Rectangle in nm
+proc blotile::rect {layer x1 y1 x2 y2} {
+    variable backend
+    variable shapes
+    foreach value [list $x1 $y1 $x2 $y2] {
+        if {![string is integer -strict $value] || $value % 5 != 0} {
+            error "blotile: rect $layer: $value nm is off the 5 nm grid" {} {BLOTILE GRID}
+        }
+    }
+    if {$x2 <= $x1 || $y2 <= $y1} {
+        error "blotile: rect $layer: empty box $x1 $y1 $x2 $y2" {} {BLOTILE GEOMETRY}
+    }
+    lappend shapes [list $layer $x1 $y1 $x2 $y2]
+    if {$backend eq "magic"} {
+        magic::box [um $x1] [um $y1] [um $x2] [um $y2]
+        magic::paint $layer
+    }
+    return [list $x1 $y1 $x2 $y2]
+}
+
+# Label on a layer, made a port when an index is given
+proc blotile::label {text layer box {index {}}} {
+    variable backend
+    variable labels
+    lassign $box x1 y1 x2 y2
+    lappend labels [list $text $layer $x1 $y1 $x2 $y2 $index]
+    if {$backend eq "magic"} {
+        magic::box [um $x1] [um $y1] [um $x2] [um $y2]
+        magic::label $text c $layer
+        if {$index ne ""} {
+            magic::port make $index
+        }
+    }
+}
+
+# ------------------------------------------------------------------------------
+# Cut arrays
+# ------------------------------------------------------------------------------
+
+# Size in nm of the contact region that gives exactly count cuts in a row
+proc blotile::cut_span {type count {large 0}} {
+    variable cuts
+    lassign [dict get $cuts $type] border size space limit bigspace
+    if {$large} {
+        set space $bigspace
+    }
+    return [expr {2 * $border + $count * $size + ($count - 1) * $space}]
+}
+
+# Paints a contact region with cols x rows cuts, its lower left corner at
+# x y (nm). Returns the region.
+proc blotile::cut_array {type x y cols rows} {
+    variable cuts
+    if {![dict exists $cuts $type]} {
+        error "blotile: unknown contact type '$type'" {} {BLOTILE PARAM}
+    }
+    if {$cols < 1 || $rows < 1} {
+        error "blotile: $type array of $cols x $rows cuts" {} {BLOTILE GEOMETRY}
+    }
+    lassign [dict get $cuts $type] border size space limit bigspace
+    set width  [cut_span $type $cols]
+    set height [cut_span $type $rows]
+    if {$limit > 0 && $width >= $limit && $height >= $limit} {
+        set width  [cut_span $type $cols 1]
+        set height [cut_span $type $rows 1]
+    }
+    return [rect $type $x $y [expr {$x + $width}] [expr {$y + $height}]]
+}
+
+# Largest array that fits inside a box (nm), centred on grid, without
+# painting it. Returns {cols rows region}.
+proc blotile::cut_plan {type x1 y1 x2 y2} {
+    variable cuts
+    if {![dict exists $cuts $type]} {
+        error "blotile: unknown contact type '$type'" {} {BLOTILE PARAM}
+    }
+    lassign [dict get $cuts $type] border size space limit bigspace
+    set large 0
+    foreach pass {small large} {
+        set counts {}
+        foreach span [list [expr {$x2 - $x1}] [expr {$y2 - $y1}]] {
+            lappend counts [expr {($span - 2 * $border + $space) / ($size + $space)}]
+        }
+        lassign $counts cols rows
+        if {$cols < 1 || $rows < 1} {
+            error "blotile: no $type cut fits in [um [expr {$x2 - $x1}]] x [um [expr {$y2 - $y1}]] um" \
+                {} {BLOTILE GEOMETRY}
+        }
+        if {$large || $limit == 0 \
+                || [cut_span $type $cols] < $limit || [cut_span $type $rows] < $limit} {
+            break
+        }
+        # Magic spaces the cuts of a large region wider, so count again.
+        set space $bigspace
+        set large 1
+    }
+    set width  [cut_span $type $cols $large]
+    set height [cut_span $type $rows $large]
+    set x [snap_down [expr {$x1 + ($x2 - $x1 - $width) / 2}]]
+    set y [snap_down [expr {$y1 + ($y2 - $y1 - $height) / 2}]]
+    return [list $cols $rows [list $x $y [expr {$x + $width}] [expr {$y + $height}]]]
+}
+
+proc blotile::cut_fit {type x1 y1 x2 y2} {
+    lassign [cut_plan $type $x1 $y1 $x2 $y2] cols rows region
+    rect $type {*}$region
+    return [list $cols $rows $region]
+}
+
+# ------------------------------------------------------------------------------
+# Cells
+# ------------------------------------------------------------------------------
+
+# Starts a new, empty cell in the current folder
+proc blotile::open_cell {name} {
+    variable backend
+    clear
+    if {$backend eq "magic"} {
+        file delete -force $name.mag
+        magic::drc off
+        magic::load $name -silent
+        magic::units microns
+    }
+}
+
+# Saves the cell as .mag and writes its GDS beside it
+proc blotile::write_cell {name} {
+    variable backend
+    if {$backend eq "magic"} {
+        magic::select top cell
+        magic::save $name
+        magic::gds write $name.gds
+        gds_add_marks $name.gds $name
+    }
+}

@@ -1,0 +1,51 @@
+# blotile
+
+blotile is a library of Magic Tcl procedures that draw layout primitives for
+IHP SG13G2 with the 1.2 V sg13_lv devices. It is proved by `npath_bpf`, a
+pseudo 8-path switched-capacitor bandpass filter with its own ring VCO, XOR
+command circuit and replica-bias loop. The leaf devices of the filter core
+(`sw_nmos`, `cmim_unit`, `rppd_unit`) are drawn and pass DRC, LVS and
+extraction. Everything else of the block is listed in `signoff/pending`.
+
+## Set-up and use
+
+On a fresh machine with the tools below, two commands do all the work:
+
+    make            # GDS of every cell into build/
+    make check      # the library's tests, then the whole sign-off
+
+`make test` runs the library's tests alone, and `.ci/run` is what CI runs
+(it installs missing Debian packages, uses an empty HOME, and prints the
+pending list and the CPU time).
+
+## Tools
+
+The project needs the following tools. PDK_ROOT must hold `ihp-sg13g2`, and
+the Makefile sets PDK=ihp-sg13g2.
+
+| Tool | Used for |
+|---|---|
+| signoff | the project's sign-off: DRC, LVS, extraction and the specification benches |
+| Magic | drawing the layouts from Tcl and writing GDS |
+| KLayout | the kit's DRC deck, run by signoff |
+| netgen | LVS, run by signoff |
+| ngspice | benches, run by signoff |
+| tclsh | the library's tests |
+
+Only a last line of `SIGNOFF PASS` from `signoff run signoff/npath_bpf.toml`
+is signed off. `SIGNOFF OPEN` means that every failing item is on the pending
+list.
+
+## Layout
+
+| Folder | Content |
+|---|---|
+| `lib/blotile` | the Tcl package: rule table, shapes, cut arrays, devices and cells |
+| `layout` | one Magic Tcl file per cell, and the batch driver |
+| `schematic` | SPICE schematics, written apart from the layouts |
+| `signoff` | sign-off configuration, the locked limits copy and the pending list |
+| `tests` | the test driver, unit tests and test cases |
+| `doc` | the design review table |
+
+The locked limits file is copied from the shared lock by
+`rsync -rl --exclude pending ../shared/lock/ .` and never edited here.
