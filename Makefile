@@ -11,10 +11,11 @@ CELLS   := sw_nmos cmim_unit rppd_unit
 LIBRARY := $(wildcard lib/blotile/*.tcl)
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 GDS     := $(CELLS:%=build/%.gds)
+SPICEINIT := $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/.spiceinit
 
 .PHONY: all test check signoff pending clean
 
-all: $(GDS)
+all: $(GDS) benches/.spiceinit
 
 # ------------------------------------------------------------------------------
 # Layouts
@@ -26,6 +27,10 @@ build/%.gds: layout/%.tcl layout/make_cell.tcl $(LIBRARY) | build
 
 build:
 	mkdir -p build
+
+# The kit's .spiceinit sits beside every deck and is copied, not committed.
+benches/.spiceinit: $(SPICEINIT)
+	cp $< $@
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
@@ -44,3 +49,11 @@ check: test signoff
 
 clean:
 	rm -rf build
+
+# ------------------------------------------------------------------------------
+# Characterisation, not run by CI
+# ------------------------------------------------------------------------------
+
+.PHONY: char
+char: all
+	tclsh char/leaf.tcl

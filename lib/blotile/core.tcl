@@ -8,20 +8,22 @@ namespace eval blotile {
     variable labels  {}
 
     # Cut generation of the kit's Magic output style: border, cut size and
-    # space in nm, and the space used once a region exceeds the large-array
-    # size in both directions.
-    variable cuts [dict create \
-        ndc    {0   160 180 1510 200} \
-        pdc    {0   160 180 1510 200} \
-        pc     {0   160 180 1510 200} \
-        ptapc  {0   160 180 1510 200} \
-        ntapc  {0   160 180 1510 200} \
-        via1   {5   190 220 1420 290} \
-        via2   {5   190 220 1420 290} \
-        via3   {5   190 220 1420 290} \
-        via4   {5   190 220 1420 290} \
-        via5   {100 420 420 0    420} \
-        mimcc  {360 420 840 0    840}]
+    # space in nm, and the space used once a region reaches the large-array
+    # size in both directions. Sizes and spaces are the kit's rules where
+    # Magic uses them, and the TopVia1 space over a MIM is Magic's own.
+    proc cut_rule {name} {
+        variable rules
+        return [expr {round([dict get $rules $name] * 1000)}]
+    }
+    variable cuts [dict create]
+    foreach type {ndc pdc pc ptapc ntapc} {
+        dict set cuts $type [list 0 [cut_rule Cnt.a] [cut_rule Cnt.b] 1510 200]
+    }
+    foreach type {via1 via2 via3 via4} {
+        dict set cuts $type [list 5 [cut_rule V1.a] [cut_rule V1.b] 1420 290]
+    }
+    dict set cuts via5  [list 100 [cut_rule TV1.a] [cut_rule TV1.b] 0 [cut_rule TV1.b]]
+    dict set cuts mimcc [list 360 [cut_rule TV1.a] 840 0 840]
 
     namespace export rule nm um rect label cut_array cut_fit params
 }
@@ -36,8 +38,8 @@ proc blotile::nm {value} {
         error "blotile: '$value' is not a number" {} {BLOTILE VALUE}
     }
     set n [expr {round($value * 1000.0)}]
-    if {abs($value * 1000.0 - $n) > 1e-6 || $n % 5 != 0} {
-        error "blotile: $value um is off the 0.005 um grid" {} {BLOTILE GRID}
+    if {abs($value * 1000.0 - $n) > 1e-6 || $n % [step] != 0} {
+        error "blotile: $value um is off the [rule grid] um grid" {} {BLOTILE GRID}
     }
     return $n
 }
@@ -54,17 +56,24 @@ proc blotile::rule {name} {
     return [dict get $rules $name]
 }
 
+# Manufacturing grid in nm
+proc blotile::step {} {
+    return [expr {round([rule grid] * 1000)}]
+}
+
 # Rule value in nm, for length rules
 proc blotile::rn {name} {
     return [nm [rule $name]]
 }
 
 proc blotile::snap_up {n} {
-    return [expr {(($n + 4) / 5) * 5}]
+    set step [step]
+    return [expr {(($n + $step - 1) / $step) * $step}]
 }
 
 proc blotile::snap_down {n} {
-    return [expr {($n / 5) * 5}]
+    set step [step]
+    return [expr {($n / $step) * $step}]
 }
 
 # ------------------------------------------------------------------------------
@@ -155,8 +164,8 @@ proc blotile::rect {layer x1 y1 x2 y2} {
     variable backend
     variable shapes
     foreach value [list $x1 $y1 $x2 $y2] {
-        if {![string is integer -strict $value] || $value % 5 != 0} {
-            error "blotile: rect $layer: $value nm is off the 5 nm grid" {} {BLOTILE GRID}
+        if {![string is integer -strict $value] || $value % [step] != 0} {
+            error "blotile: rect $layer: $value nm is off the [step] nm grid" {} {BLOTILE GRID}
         }
     }
     if {$x2 <= $x1 || $y2 <= $y1} {

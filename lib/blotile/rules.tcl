@@ -14,16 +14,12 @@ namespace eval blotile {
     dict set rules grid        0.005
 
     # ------------------------------------------------------------------------
-    # Activ, GatPoly, pSD
+    # GatPoly and pSD
     # ------------------------------------------------------------------------
-    dict set rules Act.a       0.15
-    dict set rules Act.b       0.21
     dict set rules Gat.a       0.13
-    dict set rules Gat.b       0.18
     dict set rules Gat.c       0.18
     dict set rules Gat.d       0.07
     dict set rules pSD.c1      0.03
-    dict set rules pSD.j       0.30
 
     # ------------------------------------------------------------------------
     # Cont
@@ -38,15 +34,10 @@ namespace eval blotile {
     # ------------------------------------------------------------------------
     # Metals and vias
     # ------------------------------------------------------------------------
-    dict set rules M1.a        0.16
     dict set rules M1.b        0.18
     dict set rules M1.c1       0.05
     dict set rules M1.e        0.22
-    dict set rules M2.a        0.20
-    dict set rules M2.b        0.21
     dict set rules M2.e        0.24
-    dict set rules M5.a        0.20
-    dict set rules M5.b        0.21
     dict set rules V1.a        0.19
     dict set rules V1.b        0.22
     dict set rules V1.c        0.01
@@ -55,16 +46,13 @@ namespace eval blotile {
     dict set rules M2.c1       0.05
     dict set rules TV1.a       0.42
     dict set rules TV1.b       0.42
-    dict set rules TV1.c       0.10
     dict set rules TV1.d       0.42
     dict set rules TM1.a       1.64
-    dict set rules TM1.b       1.64
 
     # ------------------------------------------------------------------------
     # MIM capacitor
     # ------------------------------------------------------------------------
     dict set rules MIM.a       1.14
-    dict set rules MIM.b       0.60
     dict set rules MIM.c       0.60
     dict set rules MIM.d       0.36
     dict set rules MIM.e       0.60
@@ -72,12 +60,11 @@ namespace eval blotile {
     dict set rules MIM.g       5625
 
     # ------------------------------------------------------------------------
-    # Rppd resistor and SalBlock
+    # Rppd resistor and EXTBlock
     # ------------------------------------------------------------------------
     dict set rules Rppd.a      0.50
     dict set rules Rppd.b      0.18
     dict set rules Rppd.c      0.20
     dict set rules Rppd.e      0.50
-    dict set rules Sal.c       0.20
     dict set rules EXTB.c      0.31
 }

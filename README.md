@@ -43,9 +43,11 @@ list.
 | `lib/blotile` | the Tcl package: rule table, shapes, cut arrays, devices and cells |
 | `layout` | one Magic Tcl file per cell, and the batch driver |
 | `schematic` | SPICE schematics, written apart from the layouts |
+| `benches` | ngspice decks run by signoff |
+| `char` | characterisation scripts of `make char`, which CI does not run |
 | `signoff` | sign-off configuration, the locked limits copy and the pending list |
 | `tests` | the test driver, unit tests and test cases |
-| `doc` | the design review table |
+| `doc` | leaf-cell datasheet, its generated corner table, and the design review table |
 
 The locked limits file is copied from the shared lock by
 `rsync -rl --exclude pending ../shared/lock/ .` and never edited here.
