@@ -1,0 +1,148 @@
+==========================
+blotile filter-core leaves
+==========================
+
+The filter core of ``npath_bpf`` is built from three leaf devices: the NMOS
+path switch ``sw_nmos``, the MIM half-unit ``cmim_unit`` and the rppd unit
+``rppd_unit``. Each is drawn by one procedure of the blotile package, so the
+arrays can place it again at other sizes, and each passes the kit's DRC, LVS
+with sizes and extraction in ``signoff run``. The figures below come from the
+signoff run and ``make char`` on commit e2a4d2d.
+
+
+1. sw_nmos
+==========
+
+The switch has 20 gates of 2.25 um by 0.13 um on one diffusion strip, for
+W = 45 um. Every gate is tied to a contacted poly bar at both ends, and the
+two Metal1 gate bars are joined by Metal1 rails at the sides. The 21
+diffusion columns alternate between source and drain and leave on two Metal2
+straps. The outer columns are sources, so the drain has 10 columns against
+11 and the less junction capacitance. The drain is therefore meant for the
+common node X. A p+ tap strip below the lower gate bar ties the body.
+
+The ports are listed in the following table.
+
+====  ======  ================================================
+Port  Layer   Description
+====  ======  ================================================
+D     Metal2  drain, upper strap
+G     Metal1  gate, upper bar (the lower bar is the same net)
+S     Metal2  source, lower strap
+B     Metal1  body tap strip
+====  ======  ================================================
+
+1.1 Parameters
+--------------
+
+The procedure ``blotile::sw_nmos`` takes the following parameters.
+
+=========  ========  =========================================================
+Parameter  Default   Rule
+=========  ========  =========================================================
+-w         45.0 um   total width, a whole number of grid steps per finger
+-l         0.13 um   at least Gat.a
+-nf        20        fingers, each at least Cnt.a + 2 Cnt.c wide
+=========  ========  =========================================================
+
+
+2. cmim_unit
+============
+
+The half-unit is one cap_cmim of 60 um by 75 um (4,500 um2, 6.75 pF), under
+the per-device limit of MIM.g. The TopMetal1 plate covers the MIM and holds
+the TopVia1 array, and the Metal5 bottom plate encloses the MIM by MIM.c. A
+TopMetal1 strap leaves to the right and a Metal5 strap to the left, both
+2 um wide.
+
+The ports are listed in the following table.
+
+====  =========  ================================
+Port  Layer      Description
+====  =========  ================================
+TOP   TopMetal1  top plate, towards the switch
+BOT   Metal5     bottom plate, towards VSS
+====  =========  ================================
+
+The procedure ``blotile::cmim_unit`` takes -w and -l (the MIM sides, within
+MIM.a, MIM.f and MIM.g) and -strap (the strap width, at least TM1.a).
+
+
+3. rppd_unit
+============
+
+The unit is an rppd body of 4 um by 3.6 um, with its current along the
+3.6 um side (0.9 squares). One row of 11 poly contacts sits Rppd.c beyond
+each end of the SalBlock. Two units in series make the 0.5 kOhm of the
+filter. A p+ tap strip 1 um below the poly carries the substrate terminal.
+
+Magic writes no EXTBlock (111/0) for rppd, and without it the kit's
+extraction finds no resistor. The procedure therefore marks the poly with
+EXTBlock grown by Rppd.b, and ``blotile::write_cell`` adds the marker to the
+GDS after Magic has written it.
+
+The ports are listed in the following table.
+
+=====  ======  =====================
+Port   Layer   Description
+=====  ======  =====================
+PLUS   Metal1  left head
+MINUS  Metal1  right head
+SUB    Metal1  substrate tap strip
+=====  ======  =====================
+
+The procedure ``blotile::rppd_unit`` takes -w (at least Rppd.a), -l (at least
+Rppd.e) and -tap_gap (at least Rppd.b + EXTB.c + pSD.c1).
+
+
+4. Extracted figures
+====================
+
+The sizes and wiring capacitances of the three cells, as the signoff run
+printed them, are given in the following table.
+
+=========  ================  ===========  =============
+Cell       Size (um)         Area (um2)   Wiring (fF)
+=========  ================  ===========  =============
+sw_nmos    11.51 x 3.50      40.285       16.144
+cmim_unit  66.00 x 76.20     5029.2       56.446
+rppd_unit  4.82 x 5.53       26.655       2.956
+=========  ================  ===========  =============
+
+Of the switch's wiring, 7.4 fF lies between D and S (the two Metal2 straps)
+and 1.2 fF between D and G. Of the capacitor's, 41 fF lies between the
+bottom plate and the substrate and 9.9 fF between the top plate and the
+substrate.
+
+The extracted rppd netlist holds the resistor body as a separate node with
+1.63 fF to SUB and 0.13 fF to each head. The rppd model carries its own body
+capacitance, so this extra node counts about 1.6 fF twice. The error is about
+1% of the 140 fF allowed at node X and is left as it is.
+
+
+5. Corner figures
+=================
+
+Ron is taken with 1 mV across the switch, its source at 0.30 V and its gate
+at the corner supply. R is taken with 10 mV across the unit, and C at
+100 MHz with the bottom plate grounded.
+
+.. include:: leaf_char.rst
+
+At tt, R lies within 0.2% of the hand value of 260 Ohm/sq over 0.9 squares
+plus the two heads (251.2 Ohm). C lies within 0.3% of 1.5 fF/um2 over the
+area, 0.04 fF/um over the edge and 15 fF of plate wiring (6.776 pF). Ron
+equals that of a plain 45 um device simulated in ngspice, since the
+extraction adds no wire resistance. The test driver repeats these three
+comparisons on every run.
+
+Ron at ss_hot is 43 Ohm, 7.8% of the 555 Ohm that two units make at that
+corner, against the plan's aim of about 10% of R.
+
+
+6. Checks
+=========
+
+DRC runs the kit's KLayout deck, without density and antenna rules. LVS
+compares device kinds and sizes with the schematics in ``schematic/``.
+Extraction gives capacitance only, with no wire resistance.
