@@ -75,3 +75,25 @@ check  rppd_contacts    {
     lmap shape [blotile::shapes pc] {expr {[lindex $shape 1] < 0 ? [lindex $shape 3] : [lindex $shape 1]}}
 } {-200 3800}
 check  rppd_marker      {blotile::rppd_unit; llength $blotile::gds_extra} 1
+
+# ------------------------------------------------------------------------------
+# Guards that no parameter reaches with the kit's values
+# ------------------------------------------------------------------------------
+
+fails  tap_under        {blotile::ptap_strip 0 0 2000 295}         {BLOTILE RULE Cnt.c} *Cnt.c*
+# 1.86 um inside the tap holds exactly 6 contacts, and the Metal1 ends
+# 0.05 um beyond them
+check  tap_at           {blotile::ptap_strip 0 0 2000 300}         {20 70 1980 230}
+
+# With M1.b raised to 0.3 um, the Metal1 columns of 0.13 um gates (0.3 um
+# apart) just pass and those of 0.125 um would not; L = 0.13 um is the least,
+# so the rule is raised one step instead.
+proc with_rule {name value script} {
+    set saved [dict get $blotile::rules $name]
+    dict set blotile::rules $name $value
+    set status [catch {uplevel 1 $script} result options]
+    dict set blotile::rules $name $saved
+    return -options $options $result
+}
+check  mos_m1_at        {with_rule M1.b 0.30  {llength [dict get [blotile::mos_fingers 0 0] gates]}} 1
+fails  mos_m1_over      {with_rule M1.b 0.305 {blotile::mos_fingers 0 0}} {BLOTILE RULE M1.b} *M1.b*
