@@ -14,9 +14,11 @@ On a fresh machine with the tools below, two commands do all the work:
     make            # GDS of every cell into build/
     make check      # the library's tests, then the whole sign-off
 
-`make test` runs the library's tests alone, and `.ci/run` is what CI runs
-(it installs missing Debian packages, uses an empty HOME, and prints the
-pending list and the CPU time).
+`make test` runs the library's tests alone, `make char` writes the leaf-device
+corner table into `doc/`, and `.ci/run` is what CI runs. It installs the
+Debian packages of missing tools, uses an empty HOME, and prints the pending
+list and the CPU time. Magic, signoff and the kit have no Debian package and
+come with the machine image.
 
 ## Tools
 
