@@ -11,9 +11,10 @@ CELLS   := sw_nmos cmim_unit rppd_unit
 LIBRARY := $(wildcard lib/blotile/*.tcl)
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 GDS     := $(CELLS:%=build/%.gds)
+SIZES   := $(patsubst tests/cases/sizes/%.tcl,build/sizes/%.gds,$(wildcard tests/cases/sizes/*.tcl))
 SPICEINIT := $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/.spiceinit
 
-.PHONY: all test check signoff pending clean
+.PHONY: all test sizes check signoff pending clean
 
 all: $(GDS) benches/.spiceinit
 
@@ -25,8 +26,12 @@ build/%.gds: layout/%.tcl layout/make_cell.tcl $(LIBRARY) | build
 	cd build && CELL_SCRIPT=../$< magic -dnull -noconsole -rcfile $(MAGICRC) \
 	    ../layout/make_cell.tcl </dev/null >$*.log 2>&1 || { cat $*.log; exit 1; }
 
-build:
-	mkdir -p build
+build/sizes/%.gds: tests/cases/sizes/%.tcl layout/make_cell.tcl $(LIBRARY) | build/sizes
+	cd build/sizes && CELL_SCRIPT=../../$< magic -dnull -noconsole -rcfile $(MAGICRC) \
+	    ../../layout/make_cell.tcl </dev/null >$*.log 2>&1 || { cat $*.log; exit 1; }
+
+build build/sizes:
+	mkdir -p $@
 
 # The kit's .spiceinit sits beside every deck and is copied, not committed.
 benches/.spiceinit: $(SPICEINIT)
@@ -42,10 +47,14 @@ test:
 signoff: all
 	signoff run signoff/npath_bpf.toml
 
+# The procedures at other sizes, through DRC, LVS and extraction only
+sizes: $(SIZES)
+	signoff run signoff/sizes.toml --only drc,lvs,pex
+
 pending:
 	@cat signoff/pending
 
-check: test signoff
+check: test sizes signoff
 
 clean:
 	rm -rf build

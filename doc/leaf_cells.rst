@@ -140,7 +140,30 @@ Ron at ss_hot is 43 Ohm, 7.8% of the 555 Ohm that two units make at that
 corner, against the plan's aim of about 10% of R.
 
 
-6. Checks
+6. Other sizes
+==============
+
+The procedures are also signed off for DRC, LVS and extraction at the edges
+of their parameters, by ``make sizes`` within ``make check``. The sizes and
+the areas that the signoff run printed are given in the following table.
+
+============  ===========================  ===========
+Cell          Parameters                   Area (um2)
+============  ===========================  ===========
+sw_narrow     -w 19.6 -nf 20 (0.98 um)     26.128
+sw_single     -w 2.0 -nf 1 -l 0.5          7.2051
+cmim_small    -w 7.0 -l 7.0                106.6
+cmim_largest  -w 75.0 -l 75.0 (MIM.g)      6172.2
+rppd_least    -w 0.5 -l 0.5                3.4916
+rppd_long     -w 2.0 -l 20.0               74.907
+============  ===========================  ===========
+
+Fingers of sw_nmos must hold three contacts (0.98 um or more), so that each
+Metal2 strap has room for a Via1. A Metal1 pad over fewer contacts than M1.d
+needs is grown, outwards on the rppd heads.
+
+
+7. Checks
 =========
 
 DRC runs the kit's KLayout deck, without density and antenna rules. LVS

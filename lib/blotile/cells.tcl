@@ -14,7 +14,7 @@ proc blotile::sw_nmos {args} {
     set p [params sw_nmos {w 45.0 l 0.13 nf 20} $args]
     set nf    [dict get $p nf]
     set total [nm [dict get $p w]]
-    require sw_nmos {$total % ($nf * 5) == 0} \
+    require sw_nmos {$total % ($nf * [step]) == 0} \
         "W of [um $total] um does not split into $nf fingers on grid" grid
     set wf [expr {$total / $nf}]
 
@@ -30,8 +30,9 @@ proc blotile::sw_nmos {args} {
     set gap  [snap_up $gap]
     set gx1  [lindex $gates 0 0]
     set gx2  [lindex $gates end 1]
-    set left  [expr {[lindex $columns 0 0] - [rn M1.e] - 300}]
-    set right [expr {[lindex $columns end 1] + [rn M1.e] + 300}]
+    set rail  300
+    set left  [expr {[lindex $columns 0 0] - [rn M1.e] - $rail}]
+    set right [expr {[lindex $columns end 1] + [rn M1.e] + $rail}]
     set bars {}
     foreach side {top bottom} {
         if {$side eq "top"} {
@@ -53,12 +54,14 @@ proc blotile::sw_nmos {args} {
         lappend bars [rect metal1 $left [expr {$by1 + $encl}] $right [expr {$by2 - $encl}]]
     }
     lassign $bars top bottom
-    rect metal1 $left [lindex $bottom 1] [expr {$left + 300}] [lindex $top 3]
-    rect metal1 [expr {$right - 300}] [lindex $bottom 1] $right [lindex $top 3]
+    rect metal1 $left [lindex $bottom 1] [expr {$left + $rail}] [lindex $top 3]
+    rect metal1 [expr {$right - $rail}] [lindex $bottom 1] $right [lindex $top 3]
 
-    # drain and source straps
+    # drain and source straps, each holding a Via1 with its Metal1 end cap
     set half  [expr {[rn M2.e] / 2}]
     set mid   [snap_down [expr {($my1 + $my2) / 2}]]
+    require sw_nmos {$mid - $half - $my1 >= [rn V1.a] + [rn V1.c1] + [rn M2.c]} \
+        "finger W of [um $wf] um leaves no room for a Via1 in each strap" V1.c1
     set sx1   [expr {[lindex $columns 0 0] - [rn M2.c1]}]
     set sx2   [expr {[lindex $columns end 1] + [rn M2.c1]}]
     set lower [rect metal2 $sx1 $my1 $sx2 [expr {$mid - $half}]]
@@ -143,12 +146,14 @@ proc blotile::rppd_unit {args} {
     rect rppd 0 0 $l $w
     mark_extblock $body
 
+    # Metal1 of a narrow head grows outwards to M1.d.
     set ends {}
-    foreach cx [list [expr {-$head - $cont}] [expr {$l + $head}]] {
+    foreach cx [list [expr {-$head - $cont}] [expr {$l + $head}]] side {low high} {
         lassign [cut_plan pc $cx [expr {$encl}] [expr {$cx + $cont}] [expr {$w - $encl}]] - rows region
         rect pc {*}$region
         lassign $region x1 y1 x2 y2
-        lappend ends [rect metal1 $x1 [expr {$y1 - [rn M1.c1]}] $x2 [expr {$y2 + [rn M1.c1]}]]
+        set pad [list $x1 [expr {$y1 - [rn M1.c1]}] $x2 [expr {$y2 + [rn M1.c1]}]]
+        lappend ends [rect metal1 {*}[m1_area $pad x $side]]
     }
 
     set ty2 [expr {-$gap}]

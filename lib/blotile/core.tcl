@@ -6,26 +6,7 @@ namespace eval blotile {
     variable backend magic
     variable shapes  {}
     variable labels  {}
-
-    # Cut generation of the kit's Magic output style: border, cut size and
-    # space in nm, and the space used once a region reaches the large-array
-    # size in both directions. Sizes and spaces are the kit's rules where
-    # Magic uses them, and the TopVia1 space over a MIM is Magic's own.
-    proc cut_rule {name} {
-        variable rules
-        return [expr {round([dict get $rules $name] * 1000)}]
-    }
-    variable cuts [dict create]
-    foreach type {ndc pdc pc ptapc ntapc} {
-        dict set cuts $type [list 0 [cut_rule Cnt.a] [cut_rule Cnt.b] 1510 200]
-    }
-    foreach type {via1 via2 via3 via4} {
-        dict set cuts $type [list 5 [cut_rule V1.a] [cut_rule V1.b] 1420 290]
-    }
-    dict set cuts via5  [list 100 [cut_rule TV1.a] [cut_rule TV1.b] 0 [cut_rule TV1.b]]
-    dict set cuts mimcc [list 360 [cut_rule TV1.a] 840 0 840]
-
-    namespace export rule nm um rect label cut_array cut_fit params
+    variable cuts    {}
 }
 
 # ------------------------------------------------------------------------------
@@ -80,9 +61,10 @@ proc blotile::snap_down {n} {
 # Parameters
 # ------------------------------------------------------------------------------
 
-# Reads -name value pairs against a dict of defaults. Every value must be a
-# positive number on grid, unless its default is an integer count, in which
-# case it must be a positive integer.
+# Reads -name value pairs against a dict of defaults. A value whose default
+# is a whole number must be a count of 1 or more, one whose default is a
+# decimal must be a positive length on grid, and any other is a word that
+# the caller checks.
 proc blotile::params {what defaults arglist} {
     if {[llength $arglist] % 2 != 0} {
         error "blotile: $what: parameters come in -name value pairs" {} {BLOTILE PARAM}
@@ -103,7 +85,7 @@ proc blotile::params {what defaults arglist} {
                 error "blotile: $what: -$name must be a whole number of 1 or more, not '$value'" \
                     {} {BLOTILE PARAM}
             }
-        } else {
+        } elseif {[string is double -strict $default]} {
             if {![string is double -strict $value] || $value <= 0} {
                 error "blotile: $what: -$name must be a positive length, not '$value'" \
                     {} {BLOTILE PARAM}
@@ -197,6 +179,20 @@ proc blotile::label {text layer box {index {}}} {
 # ------------------------------------------------------------------------------
 # Cut arrays
 # ------------------------------------------------------------------------------
+
+# Cut generation of the kit's Magic output style: border, cut size and space
+# in nm, and the space used once a region reaches the large-array size in
+# both directions. Sizes and spaces are the kit's rules where Magic uses
+# them, and the TopVia1 space over a MIM is Magic's own.
+foreach type {ndc pdc pc ptapc ntapc} {
+    dict set blotile::cuts $type [list 0 [blotile::rn Cnt.a] [blotile::rn Cnt.b] 1510 200]
+}
+foreach type {via1 via2 via3 via4} {
+    dict set blotile::cuts $type [list 5 [blotile::rn V1.a] [blotile::rn V1.b] 1420 290]
+}
+dict set blotile::cuts via5  [list 100 [blotile::rn TV1.a] [blotile::rn TV1.b] 0 [blotile::rn TV1.b]]
+dict set blotile::cuts mimcc [list 360 [blotile::rn TV1.a] 840 0 840]
+unset type
 
 # Size in nm of the contact region that gives exactly count cuts in a row
 proc blotile::cut_span {type count {large 0}} {

@@ -1,5 +1,5 @@
 # ==============================================================================
-# devices.tcl   MOS fingers, rppd bodies, MIM plates and taps
+# devices.tcl   MOS fingers, taps, resistor marker and vias
 # ==============================================================================
 
 # ------------------------------------------------------------------------------
@@ -11,14 +11,11 @@
 # contact column and a Metal1 column wide enough for a Via1. Returns a dict
 # of nm values: columns (x1 x2 of each Metal1 column, source first),
 # gates (x1 x2 of each gate), cont_y (y1 y2 of the contact columns),
-# m1_y (y1 y2 of the Metal1 columns) and diff (the diffusion box).
+# m1_y (y1 y2 of the Metal1 columns), rows (contacts per column) and diff
+# (the diffusion box).
 proc blotile::mos_fingers {x0 y0 args} {
-    set type n
-    if {[dict exists $args -type]} {
-        set type [dict get $args -type]
-        dict unset args -type
-    }
-    set p [params mos_fingers {w 1.0 l 0.13 nf 1} $args]
+    set p [params mos_fingers {type n w 1.0 l 0.13 nf 1} $args]
+    set type [dict get $p type]
     if {$type ni {n p}} {
         error "blotile: mos_fingers: -type must be n or p, not '$type'" {} {BLOTILE PARAM}
     }
@@ -56,10 +53,10 @@ proc blotile::mos_fingers {x0 y0 args} {
     for {set k 0} {$k <= $nf} {incr k} {
         set cx [expr {$x0 + $encl + $k * $pitch}]
         cut_array $dcont $cx $cy1 1 $rows
-        set m1y1 [expr {$cy1 - [rn M1.c1]}]
-        set m1y2 [expr {$cy2 + [rn M1.c1]}]
-        rect metal1 [expr {$cx - $widen}] $m1y1 [expr {$cx + $cont + $widen}] $m1y2
-        lappend columns [list [expr {$cx - $widen}] [expr {$cx + $cont + $widen}]]
+        set m1 [m1_area [list [expr {$cx - $widen}] [expr {$cy1 - [rn M1.c1]}] \
+            [expr {$cx + $cont + $widen}] [expr {$cy2 + [rn M1.c1]}]] y both]
+        rect metal1 {*}$m1
+        lappend columns [list [lindex $m1 0] [lindex $m1 2]]
     }
 
     # gates
@@ -73,8 +70,49 @@ proc blotile::mos_fingers {x0 y0 args} {
     }
 
     return [dict create columns $columns gates $gates cont_y [list $cy1 $cy2] \
-        m1_y [list [expr {$cy1 - [rn M1.c1]}] [expr {$cy2 + [rn M1.c1]}]] diff $diffbox \
-        rows $rows]
+        m1_y [list [lindex $m1 1] [lindex $m1 3]] diff $diffbox rows $rows]
+}
+
+# ------------------------------------------------------------------------------
+# Metal1 area
+# ------------------------------------------------------------------------------
+
+# Grows a Metal1 box (nm) along one axis until it holds M1.d. The side is
+# low, high or both, the edge or edges that move.
+proc blotile::m1_area {box axis side} {
+    lassign $box x1 y1 x2 y2
+    set least [expr {[rule M1.d] * 1e6}]
+    if {($x2 - $x1) * ($y2 - $y1) >= $least} {
+        return $box
+    }
+    if {$axis eq "x"} {
+        set across [expr {$y2 - $y1}]
+    } else {
+        set across [expr {$x2 - $x1}]
+    }
+    set length [snap_up [expr {int(ceil($least / $across))}]]
+    if {$side eq "both" && $length % (2 * [step]) != 0} {
+        incr length [step]
+    }
+    if {$axis eq "x"} {
+        lassign [list $x1 $x2] low high
+    } else {
+        lassign [list $y1 $y2] low high
+    }
+    switch -- $side {
+        low  { set low [expr {$high - $length}] }
+        high { set high [expr {$low + $length}] }
+        both {
+            set centre [expr {($low + $high) / 2}]
+            set low  [snap_down [expr {$centre - $length / 2}]]
+            set high [expr {$low + $length}]
+        }
+        default { error "blotile: m1_area: side must be low, high or both" {} {BLOTILE PARAM} }
+    }
+    if {$axis eq "x"} {
+        return [list $low $y1 $high $y2]
+    }
+    return [list $x1 $low $x2 $high]
 }
 
 # ------------------------------------------------------------------------------
@@ -91,7 +129,7 @@ proc blotile::ptap_strip {x1 y1 x2 y2} {
         [expr {$x2 - $encl}] [expr {$y2 - $encl}]] cols rows region
     lassign $region cx1 cy1 cx2 cy2
     set c1 [rn M1.c1]
-    return [rect metal1 [expr {$cx1 - $c1}] $cy1 [expr {$cx2 + $c1}] $cy2]
+    return [rect metal1 {*}[m1_area [list [expr {$cx1 - $c1}] $cy1 [expr {$cx2 + $c1}] $cy2] x both]]
 }
 
 # ------------------------------------------------------------------------------
@@ -117,7 +155,8 @@ proc blotile::mark_extblock {poly} {
 proc blotile::via1_cross {m1 m2} {
     lassign $m1 ax1 ay1 ax2 ay2
     lassign $m2 bx1 by1 bx2 by2
-    set border 5
+    variable cuts
+    set border [lindex [dict get $cuts via1] 0]
     set x1 [expr {max($ax1 + [rn V1.c], $bx1 + [rn M2.c1]) - $border}]
     set x2 [expr {min($ax2 - [rn V1.c], $bx2 - [rn M2.c1]) + $border}]
     set y1 [expr {max($ay1 + [rn V1.c1], $by1 + [rn M2.c]) - $border}]

@@ -36,6 +36,7 @@ namespace eval blotile {
     # ------------------------------------------------------------------------
     dict set rules M1.b        0.18
     dict set rules M1.c1       0.05
+    dict set rules M1.d        0.09
     dict set rules M1.e        0.22
     dict set rules M2.e        0.24
     dict set rules V1.a        0.19

@@ -11,10 +11,16 @@ check  mos_l_at         {llength [dict get [blotile::mos_fingers 0 0 -l 0.13] ga
 fails  mos_w_under      {blotile::mos_fingers 0 0 -w 0.295}        {BLOTILE RULE Cnt.c} *Cnt.c*
 check  mos_w_at         {dict get [blotile::mos_fingers 0 0 -w 0.30] rows} 1
 fails  sw_split         {blotile::sw_nmos -w 45.005 -nf 20}        {BLOTILE RULE grid} {*does not split*}
+# 0.97 um fingers hold 2 contacts, 0.98 um fingers 3, and only 3 leave room
+# for a Via1 in both straps
+fails  sw_strap_under   {blotile::sw_nmos -w 19.4 -nf 20}          {BLOTILE RULE V1.c1} {*Via1*}
+check  sw_strap_at      {dict exists [blotile::sw_nmos -w 19.6 -nf 20] D} 1
 
 fails  cmim_a_under     {blotile::cmim_unit -w 1.135 -l 2.0}       {BLOTILE RULE MIM.a} *MIM.a*
+fails  cmim_a_under_l   {blotile::cmim_unit -w 2.0 -l 1.135}       {BLOTILE RULE MIM.a} *MIM.a*
 fails  cmim_f_under     {blotile::cmim_unit -w 1.14 -l 1.14}       {BLOTILE RULE MIM.f} *MIM.f*
 fails  cmim_d_under     {blotile::cmim_unit -w 1.255 -l 2.0}       {BLOTILE RULE MIM.d} *MIM.d*
+fails  cmim_d_under_l   {blotile::cmim_unit -w 2.0 -l 1.255}       {BLOTILE RULE MIM.d} *MIM.d*
 check  cmim_d_at        {dict exists [blotile::cmim_unit -w 1.26 -l 2.0] TOP} 1
 fails  cmim_g_over      {blotile::cmim_unit -w 75.0 -l 75.005}     {BLOTILE RULE MIM.g} *MIM.g*
 check  cmim_g_at        {dict exists [blotile::cmim_unit -w 75.0 -l 75.0] TOP} 1

@@ -30,3 +30,24 @@ check  via1_narrow_m1   {lrange [blotile::via1_cross {0 0 210 2000} {-500 100 70
 fails  via1_narrow_m2   {blotile::via1_cross {-500 0 700 2000} {0 100 210 1000}} {BLOTILE GEOMETRY} {*no via1 cut fits*}
 check  via1_short_m1    {blotile::via1_cross {0 300 210 800} {-500 0 700 2000}}  {1 1 {5 450 205 650}}
 check  via1_short_m2    {blotile::via1_cross {0 0 210 2000} {-500 300 700 900}}  {1 1 {5 500 205 700}}
+
+# ------------------------------------------------------------------------------
+# Metal1 area
+# ------------------------------------------------------------------------------
+
+# 0.3 um x 0.3 um holds exactly 0.09 um2; 0.3 um x 0.295 um must grow to
+# 0.3 um.
+check  m1_area_at       {blotile::m1_area {0 0 300 300} y both}     {0 0 300 300}
+check  m1_area_grow_y   {blotile::m1_area {0 0 300 295} y both}     {0 -5 300 295}
+check  m1_area_grow_hi  {blotile::m1_area {0 0 300 295} y high}     {0 0 300 300}
+check  m1_area_grow_lo  {blotile::m1_area {0 0 295 300} x low}      {-5 0 295 300}
+# 0.09 / 0.16 = 0.5625 um, to 0.565 on grid and to 0.57 when both ends move
+check  m1_area_contact  {blotile::m1_area {0 0 160 160} x high}     {0 0 565 160}
+check  m1_area_both     {blotile::m1_area {0 0 160 160} x both}     {-205 0 365 160}
+fails  m1_area_side     {blotile::m1_area {0 0 10 10} x up}         {BLOTILE PARAM} {*low, high or both*}
+check  mos_one_contact  {
+    set f [blotile::mos_fingers 0 0 -w 0.3]
+    lassign [dict get $f m1_y] y1 y2
+    lassign [lindex [dict get $f columns] 0] x1 x2
+    expr {($x2 - $x1) * ($y2 - $y1) >= 90000}
+} 1

@@ -47,8 +47,8 @@ list.
 | `schematic` | SPICE schematics, written apart from the layouts |
 | `benches` | ngspice decks run by signoff |
 | `char` | characterisation scripts of `make char`, which CI does not run |
-| `signoff` | sign-off configuration, the locked limits copy and the pending list |
-| `tests` | the test driver, unit tests and test cases |
+| `signoff` | sign-off configuration, the locked limits copy, the pending list, and `sizes.toml` for the procedures at other sizes |
+| `tests` | the test driver, unit tests and test cases (layouts at other sizes among them) |
 | `doc` | leaf-cell datasheet, its generated corner table, and the design review table |
 
 The locked limits file is copied from the shared lock by
