@@ -7,7 +7,7 @@ path switch ``sw_nmos``, the MIM half-unit ``cmim_unit`` and the rppd unit
 ``rppd_unit``. Each is drawn by one procedure of the blotile package, so the
 arrays can place it again at other sizes, and each passes the kit's DRC, LVS
 with sizes and extraction in ``signoff run``. The figures below come from the
-signoff run and ``make char`` on commit e2a4d2d.
+signoff run and ``make char`` on commit f6f5fe5.
 
 
 1. sw_nmos
