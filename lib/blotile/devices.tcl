@@ -99,6 +99,7 @@ proc blotile::m1_area {box axis side} {
     } else {
         lassign [list $y1 $y2] low high
     }
+    lassign [list $low $high] first last
     switch -- $side {
         low  { set low [expr {$high - $length}] }
         high { set high [expr {$low + $length}] }
@@ -109,6 +110,8 @@ proc blotile::m1_area {box axis side} {
         }
         default { error "blotile: m1_area: side must be low, high or both" {} {BLOTILE PARAM} }
     }
+    set low  [expr {min($low, $first)}]
+    set high [expr {max($high, $last)}]
     if {$axis eq "x"} {
         return [list $low $y1 $high $y2]
     }

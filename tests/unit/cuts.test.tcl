@@ -51,3 +51,5 @@ check  mos_one_contact  {
     lassign [lindex [dict get $f columns] 0] x1 x2
     expr {($x2 - $x1) * ($y2 - $y1) >= 90000}
 } 1
+# an off-centre box keeps its own edges inside the grown one
+check  m1_area_odd      {blotile::m1_area {5 0 165 160} x both}     {-200 0 370 160}
