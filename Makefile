@@ -22,13 +22,16 @@ all: $(GDS) benches/.spiceinit
 # Layouts
 # ------------------------------------------------------------------------------
 
+# Runs a layout script in Magic inside the target's folder
+MAGIC_CELL = cd $(@D) && CELL_SCRIPT=$(abspath $<) magic -dnull -noconsole \
+	-rcfile $(MAGICRC) $(abspath layout/make_cell.tcl) </dev/null >$*.log 2>&1 \
+	|| { cat $*.log; exit 1; }
+
 build/%.gds: layout/%.tcl layout/make_cell.tcl $(LIBRARY) | build
-	cd build && CELL_SCRIPT=../$< magic -dnull -noconsole -rcfile $(MAGICRC) \
-	    ../layout/make_cell.tcl </dev/null >$*.log 2>&1 || { cat $*.log; exit 1; }
+	$(MAGIC_CELL)
 
 build/sizes/%.gds: tests/cases/sizes/%.tcl layout/make_cell.tcl $(LIBRARY) | build/sizes
-	cd build/sizes && CELL_SCRIPT=../../$< magic -dnull -noconsole -rcfile $(MAGICRC) \
-	    ../../layout/make_cell.tcl </dev/null >$*.log 2>&1 || { cat $*.log; exit 1; }
+	$(MAGIC_CELL)
 
 build build/sizes:
 	mkdir -p $@
