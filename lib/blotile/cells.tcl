@@ -180,3 +180,170 @@ proc blotile::ports {boxes order} {
         incr index
     }
 }
+
+# ------------------------------------------------------------------------------
+# delay_cell
+# ------------------------------------------------------------------------------
+
+# Differential delay cell of the ring: NMOS pair on one diffusion with a
+# shared source, NMOS tail below it, PMOS triode loads on one diffusion in
+# NWell above, and a cap_cmim from each output to VDD in a column on the
+# right. Output OUTN is the drain of the INP device. Returns the port dict.
+proc blotile::delay_cell {args} {
+    set p [params delay_cell {wpair 16.0 wload 16.0 lload 0.5 wtail 20.0 ltail 0.5 nf 4 cap 10.0} $args]
+    set nf [dict get $p nf]
+    foreach name {wpair wload wtail} {
+        set total [nm [dict get $p $name]]
+        require delay_cell {$total % ($nf * [step]) == 0} \
+            "-$name of [um $total] um does not split into $nf fingers on grid" grid
+        set finger($name) [um [expr {$total / $nf}]]
+    }
+    set lpair [um [rn Gat.a]]
+    set cont  [rn Cnt.a]
+    set tap   [expr {$cont + 2 * [rn Cnt.c]}]
+    set clear [rn M1.b]
+
+    # Device widths, for centring on one axis
+    set span(pair) [mos_span [expr {2 * $nf}] [nm $lpair]]
+    set span(load) [mos_span [expr {2 * $nf}] [nm [dict get $p lload]]]
+    set span(tail) [mos_span $nf [nm [dict get $p ltail]]]
+    set inner [expr {max($span(pair), $span(load), $span(tail))}]
+    set margin [expr {[rn NW.c] + 400}]
+    set left  0
+    set right [expr {$inner + 2 * $margin}]
+    set axis  [snap_down [expr {$right / 2}]]
+
+    # VSS rail and tail
+    set vss [ptap_strip $left 0 $right $tap]
+    set y [expr {$tap + 400}]
+    set tail [mos_fingers [snap_down [expr {$axis - $span(tail) / 2}]] $y \
+        -type n -w $finger(wtail) -l [dict get $p ltail] -nf $nf]
+    lassign [dict get $tail m1_y] ty1 ty2
+    set k 0
+    set tail_drain [mos_strap $tail odd [expr {($ty1 + $ty2) / 2}] $ty2]
+    foreach column [dict get $tail columns] {
+        if {$k % 2 == 0} {
+            rect metal1 [lindex $column 0] [lindex $vss 3] [lindex $column 1] $ty1
+        }
+        incr k
+    }
+    set vbn [gate_bar $tail top]
+    set vbn [rect metal1 $left [lindex $vbn 1] $right [lindex $vbn 3]]
+
+    # Pair, gates INP on the left half and INN on the right half
+    lassign [dict get $tail diff] - - - top
+    set y [expr {[lindex $vbn 3] + $clear + 450}]
+    set pair [mos_fingers [snap_down [expr {$axis - $span(pair) / 2}]] $y \
+        -type n -w $finger(wpair) -l $lpair -nf [expr {2 * $nf}]]
+    lassign [dict get $pair m1_y] py1 py2
+    set inp [gate_bar $pair bottom 0 [expr {$nf - 1}]]
+    set inn [gate_bar $pair bottom $nf end]
+    require delay_cell {[lindex $inp 1] - [lindex $vbn 3] >= $clear} "input bars too close to VBN" M1.b
+    set inp [rect metal1 $left [lindex $inp 1] [lindex $inp 2] [lindex $inp 3]]
+    set inn [rect metal1 [lindex $inn 0] [lindex $inn 1] $right [lindex $inn 3]]
+    set mid [snap_down [expr {($py1 + $py2) / 2}]]
+    set half [expr {[rn M2.e] / 2}]
+    set pair_tail [mos_strap $pair even $py1 [expr {$mid - $half}]]
+    set pair_outn [mos_strap $pair odd [expr {$mid + $half}] $py2 0 [expr {$nf - 1}]]
+    set pair_outp [mos_strap $pair odd [expr {$mid + $half}] $py2 $nf end]
+
+    # TAIL joins the tail drains and the pair sources on Metal2 at the left.
+    set bar [expr {[lindex $pair_tail 0] - [rn M2.e] - 400}]
+    set tail_port [rect metal2 $bar [lindex $tail_drain 1] [expr {$bar + 400}] [lindex $pair_tail 3]]
+    rect metal2 $bar [lindex $tail_drain 1] [lindex $tail_drain 2] [lindex $tail_drain 3]
+    rect metal2 $bar [lindex $pair_tail 1] [lindex $pair_tail 2] [lindex $pair_tail 3]
+
+    # Loads in NWell, gates VPG below them
+    lassign [dict get $pair diff] - - - pair_top
+    set well [expr {$pair_top + [rn NW.d]}]
+    set y [expr {$well + [rn NW.c] + 600}]
+    set load [mos_fingers [snap_down [expr {$axis - $span(load) / 2}]] $y \
+        -type p -w $finger(wload) -l [dict get $p lload] -nf [expr {2 * $nf}]]
+    lassign [dict get $load m1_y] ly1 ly2
+    set vpg [gate_bar $load bottom]
+    require delay_cell {[lindex $vpg 1] - $py2 >= $clear} "VPG bar too close to the pair" M1.b
+    set vpg [rect metal1 $left [lindex $vpg 1] $right [lindex $vpg 3]]
+    set lmid [snap_down [expr {($ly1 + $ly2) / 2}]]
+    set load_outn [mos_strap $load odd $ly1 $lmid 0 [expr {$nf - 1}]]
+    set load_outp [mos_strap $load odd $ly1 $lmid $nf end]
+
+    # VDD rail, the load sources rising to it
+    lassign [dict get $load diff] - - - load_top
+    set ry1 [expr {$load_top + 400}]
+    set vdd [ntap_strip $left $ry1 $right [expr {$ry1 + $tap}]]
+    set k 0
+    foreach column [dict get $load columns] {
+        if {$k % 2 == 0} {
+            rect metal1 [lindex $column 0] $ly2 [lindex $column 1] [lindex $vdd 1]
+        }
+        incr k
+    }
+    set cell_top [expr {$ry1 + $tap + [rn NW.e]}]
+    rect nwell [expr {$left - [rn NW.e]}] $well [expr {$right + [rn NW.e]}] $cell_top
+
+    # Outputs rise on Metal3 from the pair straps to the load straps, each
+    # strap stretched on Metal2 to the Metal3 line where they do not overlap.
+    set outputs {}
+    foreach name {outn outp} {
+        set lower [set pair_$name]
+        set upper [set load_$name]
+        set centre [expr {([lindex $lower 0] + [lindex $lower 2] + [lindex $upper 0] + [lindex $upper 2]) / 4}]
+        set x1 [snap_down [expr {$centre - 300}]]
+        set x2 [expr {$x1 + 600}]
+        foreach strap [list $lower $upper] which {pair load} {
+            lassign $strap sx1 sy1 sx2 sy2
+            set pair_load($which) [rect metal2 [expr {min($sx1, $x1)}] $sy1 [expr {max($sx2, $x2)}] $sy2]
+        }
+        set pair_$name $pair_load(pair)
+        set load_$name $pair_load(load)
+        dict set outputs $name [list $x1 $x2 [lindex $lower 1] [lindex $upper 3]]
+    }
+    require delay_cell {[lindex [dict get $outputs outp] 0] - [lindex [dict get $outputs outn] 1] >= 600} \
+        "output lines closer than 0.6 um" Mn.b
+
+    # Cp column on the right, OUTN below OUTP, with the bottom plates on
+    # Metal5 lines from each output and the top plates joined to VDD
+    set w [nm [dict get $p cap]]
+    set column_x [expr {$right + 4000}]
+    set pitch [expr {$w + 2 * [rn MIM.c] + [rn MIM.b] + 400}]
+    set caps {}
+    set ports [dict create]
+    foreach name {outn outp} k {0 1} {
+        set cy [expr {$k * $pitch}]
+        set unit [place $column_x $cy [list cmim_unit -w [dict get $p cap] -l [dict get $p cap]]]
+        set unit [moved $unit $column_x $cy]
+        lassign [lindex [dict get $unit BOT] 1] bx1 by1 bx2 by2
+        lassign [dict get $outputs $name] x1 x2 oy1 oy2
+        set oy1 [expr {min($oy1, $by1)}]
+        set oy2 [expr {max($oy2, $by2)}]
+        set m3 [rect metal3 $x1 $oy1 $x2 $oy2]
+        via_on 2 $m3 [set pair_$name]
+        via_on 2 $m3 [set load_$name]
+        via_stack [list $x1 $by1 $x2 [expr {$by1 + 600}]] 3 5
+        rect metal5 $x1 $by1 $bx1 [expr {$by1 + 600}]
+        dict set ports [string toupper $name] [list metal3 $m3]
+        lappend caps [lindex [dict get $unit TOP] 1]
+    }
+    # The joining bar keeps TM1.b from the plates, so the straps reach it.
+    lassign $caps low high
+    set tx1 [expr {$column_x + $w + [rn TM1.b]}]
+    set tx2 [expr {max($tx1 + [rn TM1.a], [lindex $high 2])}]
+    rect metal6 $tx1 [lindex $low 1] $tx2 [lindex $high 3]
+    foreach strap $caps {
+        rect metal6 [lindex $strap 2] [lindex $strap 1] $tx2 [lindex $strap 3]
+    }
+    set stack [via_stack [list $tx2 [lindex $high 1] [expr {$tx2 + 2000}] [lindex $high 3]] 1 6]
+    set sx1 [lindex $stack 0]
+    rect metal1 $sx1 [expr {min([lindex $vdd 1], [lindex $stack 1])}] \
+        [expr {$sx1 + 600}] [expr {max([lindex $vdd 3], [lindex $stack 1] + 600)}]
+    set vdd [rect metal1 $left [lindex $vdd 1] [expr {$sx1 + 600}] [lindex $vdd 3]]
+
+    dict set ports INP  [list metal1 $inp]
+    dict set ports INN  [list metal1 $inn]
+    dict set ports VPG  [list metal1 $vpg]
+    dict set ports VBN  [list metal1 $vbn]
+    dict set ports TAIL [list metal2 $tail_port]
+    dict set ports VDD  [list metal1 $vdd]
+    dict set ports VSS  [list metal1 $vss]
+    return $ports
+}

@@ -7,6 +7,7 @@ namespace eval blotile {
     variable shapes  {}
     variable labels  {}
     variable cuts    {}
+    variable origin  {0 0}
 }
 
 # ------------------------------------------------------------------------------
@@ -120,6 +121,8 @@ proc blotile::clear {} {
     variable shapes
     variable labels
     variable gds_extra
+    variable origin
+    set origin {0 0}
     set shapes {}
     set labels {}
     set gds_extra {}
@@ -136,15 +139,35 @@ proc blotile::shapes {{layer *}} {
     return $found
 }
 
+# Bounding box (nm, cell coordinates) of the shapes drawn so far on the
+# layers matching pattern
+proc blotile::bbox {{layer *}} {
+    set found [shapes $layer]
+    if {[llength $found] == 0} {
+        error "blotile: bbox: no shapes on '$layer'" {} {BLOTILE GEOMETRY}
+    }
+    lassign [lindex $found 0] - x1 y1 x2 y2
+    foreach shape $found {
+        lassign $shape - a1 b1 a2 b2
+        set x1 [expr {min($x1, $a1)}]
+        set y1 [expr {min($y1, $b1)}]
+        set x2 [expr {max($x2, $a2)}]
+        set y2 [expr {max($y2, $b2)}]
+    }
+    return [list $x1 $y1 $x2 $y2]
+}
+
 proc blotile::labels {} {
     variable labels
     return $labels
 }
 
-# Rectangle in nm
+# Rectangle in nm, in the coordinates of the current placement. Returns the
+# box in those same coordinates.
 proc blotile::rect {layer x1 y1 x2 y2} {
     variable backend
     variable shapes
+    variable origin
     foreach value [list $x1 $y1 $x2 $y2] {
         if {![string is integer -strict $value] || $value % [step] != 0} {
             error "blotile: rect $layer: $value nm is off the [step] nm grid" {} {BLOTILE GRID}
@@ -153,9 +176,10 @@ proc blotile::rect {layer x1 y1 x2 y2} {
     if {$x2 <= $x1 || $y2 <= $y1} {
         error "blotile: rect $layer: empty box $x1 $y1 $x2 $y2" {} {BLOTILE GEOMETRY}
     }
-    lappend shapes [list $layer $x1 $y1 $x2 $y2]
+    lassign [to_cell [list $x1 $y1 $x2 $y2]] cx1 cy1 cx2 cy2
+    lappend shapes [list $layer $cx1 $cy1 $cx2 $cy2]
     if {$backend eq "magic"} {
-        magic::box [um $x1] [um $y1] [um $x2] [um $y2]
+        magic::box [um $cx1] [um $cy1] [um $cx2] [um $cy2]
         magic::paint $layer
     }
     return [list $x1 $y1 $x2 $y2]
@@ -165,7 +189,7 @@ proc blotile::rect {layer x1 y1 x2 y2} {
 proc blotile::label {text layer box {index {}}} {
     variable backend
     variable labels
-    lassign $box x1 y1 x2 y2
+    lassign [to_cell $box] x1 y1 x2 y2
     lappend labels [list $text $layer $x1 $y1 $x2 $y2 $index]
     if {$backend eq "magic"} {
         magic::box [um $x1] [um $y1] [um $x2] [um $y2]
@@ -177,6 +201,46 @@ proc blotile::label {text layer box {index {}}} {
 }
 
 # ------------------------------------------------------------------------------
+# Placement
+# ------------------------------------------------------------------------------
+
+# Runs script with its shapes moved by dx dy (nm). Placements nest, and the
+# script sees its own coordinates, so a cell procedure can be drawn anywhere.
+proc blotile::place {dx dy script} {
+    variable origin
+    foreach value [list $dx $dy] {
+        if {![string is integer -strict $value] || $value % [step] != 0} {
+            error "blotile: place: $value nm is off the [step] nm grid" {} {BLOTILE GRID}
+        }
+    }
+    set saved $origin
+    set origin [list [expr {[lindex $origin 0] + $dx}] [expr {[lindex $origin 1] + $dy}]]
+    catch {uplevel 1 $script} result options
+    set origin $saved
+    return -options $options $result
+}
+
+# Box of the current placement in cell coordinates
+proc blotile::to_cell {box} {
+    variable origin
+    lassign $origin dx dy
+    lassign $box x1 y1 x2 y2
+    return [list [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]]
+}
+
+# Port dict of a cell procedure ({name {layer box}}) moved by dx dy
+proc blotile::moved {ports dx dy} {
+    set result {}
+    dict for {name port} $ports {
+        lassign $port layer box
+        lassign $box x1 y1 x2 y2
+        dict set result $name [list $layer [list [expr {$x1 + $dx}] [expr {$y1 + $dy}] \
+            [expr {$x2 + $dx}] [expr {$y2 + $dy}]]]
+    }
+    return $result
+}
+
+# ------------------------------------------------------------------------------
 # Cut arrays
 # ------------------------------------------------------------------------------
 
@@ -184,7 +248,7 @@ proc blotile::label {text layer box {index {}}} {
 # in nm, and the space used once a region reaches the large-array size in
 # both directions. Sizes and spaces are the kit's rules where Magic uses
 # them, and the TopVia1 space over a MIM is Magic's own.
-foreach type {ndc pdc pc ptapc ntapc} {
+foreach type {ndc pdc pc ptapc ntapc nsc psc} {
     dict set blotile::cuts $type [list 0 [blotile::rn Cnt.a] [blotile::rn Cnt.b] 1510 200]
 }
 foreach type {via1 via2 via3 via4} {

@@ -41,7 +41,7 @@ proc blotile::mos_fingers {x0 y0 args} {
     set pitch   [expr {$cont + 2 * $to_gate + $l}]
     require mos_fingers {$pitch - $m1width >= [rn M1.b]} "Metal1 columns closer than M1.b" M1.b
 
-    set width [expr {2 * $encl + $nf * $pitch + $cont}]
+    set width [mos_span $nf $l]
     set diffbox [rect $diff $x0 $y0 [expr {$x0 + $width}] [expr {$y0 + $w}]]
 
     # contact columns
@@ -71,6 +71,53 @@ proc blotile::mos_fingers {x0 y0 args} {
 
     return [dict create columns $columns gates $gates cont_y [list $cy1 $cy2] \
         m1_y [list [lindex $m1 1] [lindex $m1 3]] diff $diffbox rows $rows]
+}
+
+# Diffusion width in nm of nf gates of length l (nm) drawn by mos_fingers
+proc blotile::mos_span {nf l} {
+    set cont [rn Cnt.a]
+    return [expr {2 * [rn Cnt.c] + $nf * ($cont + 2 * [rn Cnt.f] + $l) + $cont}]
+}
+
+# Metal2 strap from y1 to y2 (nm) over the odd or even diffusion columns of
+# the fingers first..last of a mos_fingers dict, with a Via1 on each of those
+# columns. Returns the strap.
+proc blotile::mos_strap {fingers parity y1 y2 {first 0} {last end}} {
+    if {$parity ni {odd even}} {
+        error "blotile: mos_strap: parity must be odd or even, not '$parity'" {} {BLOTILE PARAM}
+    }
+    set columns [dict get $fingers columns]
+    set nf [expr {[llength $columns] - 1}]
+    if {$last eq "end"} {
+        set last [expr {$nf - 1}]
+    }
+    if {!($first >= 0 && $last < $nf && $first <= $last)} {
+        error "blotile: mos_strap: no fingers $first..$last among $nf" {} {BLOTILE PARAM}
+    }
+    set chosen {}
+    for {set k $first} {$k <= $last + 1} {incr k} {
+        if {($k % 2 == 1) == ($parity eq "odd")} {
+            lappend chosen [lindex $columns $k]
+        }
+    }
+    lassign [dict get $fingers m1_y] my1 my2
+    set strap [rect metal2 [expr {[lindex $chosen 0 0] - [rn M2.c1]}] $y1 \
+        [expr {[lindex $chosen end 1] + [rn M2.c1]}] $y2]
+    foreach column $chosen {
+        via1_cross [list [lindex $column 0] $my1 [lindex $column 1] $my2] $strap
+    }
+    return $strap
+}
+
+# Vias of level (1 to 4) in the overlap of two metal boxes (nm), inset so
+# that each metal keeps its end cap on every side. Returns the cut region.
+proc blotile::via_on {level a b} {
+    variable cuts
+    lassign $a ax1 ay1 ax2 ay2
+    lassign $b bx1 by1 bx2 by2
+    set inset [expr {[rn Vn.c1] - [lindex [dict get $cuts via$level] 0]}]
+    return [cut_fit via$level [expr {max($ax1, $bx1) + $inset}] [expr {max($ay1, $by1) + $inset}] \
+        [expr {min($ax2, $bx2) - $inset}] [expr {min($ay2, $by2) - $inset}]]
 }
 
 # ------------------------------------------------------------------------------
@@ -119,20 +166,96 @@ proc blotile::m1_area {box axis side} {
 }
 
 # ------------------------------------------------------------------------------
-# Substrate tap
+# Gate bar
 # ------------------------------------------------------------------------------
 
-# p+ tap strip with one row of contacts and its Metal1, box in nm.
-# Returns the Metal1 box.
-proc blotile::ptap_strip {x1 y1 x2 y2} {
-    set encl [rn Cnt.c]
-    require ptap_strip {$y2 - $y1 >= [rn Cnt.a] + 2 * $encl} "tap narrower than a contact" Cnt.c
-    rect ptap $x1 $y1 $x2 $y2
-    lassign [cut_fit ptapc [expr {$x1 + $encl}] [expr {$y1 + $encl}] \
-        [expr {$x2 - $encl}] [expr {$y2 - $encl}]] cols rows region
+# Contacted poly bar joining the gates first..last of a mos_fingers dict on
+# its top or bottom side. Returns the Metal1 box over the contacts.
+proc blotile::gate_bar {fingers side {first 0} {last end}} {
+    if {$side ni {top bottom}} {
+        error "blotile: gate_bar: side must be top or bottom, not '$side'" {} {BLOTILE PARAM}
+    }
+    set gates [lrange [dict get $fingers gates] $first $last]
+    if {[llength $gates] == 0} {
+        error "blotile: gate_bar: no gates in $first..$last" {} {BLOTILE PARAM}
+    }
+    lassign [dict get $fingers diff] - dy1 - dy2
+    lassign [dict get $fingers m1_y] my1 my2
+    set cont [rn Cnt.a]
+    set encl [rn Cnt.d]
+    set height [expr {$cont + 2 * $encl}]
+
+    # The bar clears the diffusion, and its Metal1 clears the column ends.
+    if {$side eq "top"} {
+        set overhang [expr {$my2 - $dy2}]
+    } else {
+        set overhang [expr {$dy1 - $my1}]
+    }
+    set gap [snap_up [expr {max([rn Gat.d], [rn Cnt.e] - $encl, $overhang + [rn M1.b] - $encl)}]]
+    if {$side eq "top"} {
+        set by1 [expr {$dy2 + $gap}]
+    } else {
+        set by1 [expr {$dy1 - $gap - $height}]
+    }
+    set by2 [expr {$by1 + $height}]
+
+    set gx1 [lindex $gates 0 0]
+    set gx2 [lindex $gates end 1]
+    if {$gx2 - $gx1 < $height} {
+        set gx1 [snap_down [expr {($gx1 + $gx2 - $height) / 2}]]
+        set gx2 [expr {$gx1 + $height}]
+    }
+    rect poly $gx1 $by1 $gx2 $by2
+    foreach gate $gates {
+        lassign $gate x1 x2
+        if {$side eq "top"} {
+            rect poly $x1 $dy2 $x2 $by1
+        } else {
+            rect poly $x1 $by2 $x2 $dy1
+        }
+    }
+    lassign [cut_fit pc [expr {$gx1 + $encl}] [expr {$by1 + $encl}] \
+        [expr {$gx2 - $encl}] [expr {$by2 - $encl}]] - - region
     lassign $region cx1 cy1 cx2 cy2
     set c1 [rn M1.c1]
     return [rect metal1 {*}[m1_area [list [expr {$cx1 - $c1}] $cy1 [expr {$cx2 + $c1}] $cy2] x both]]
+}
+
+# ------------------------------------------------------------------------------
+# Taps
+# ------------------------------------------------------------------------------
+
+# Tap strip of type ptap (substrate) or nsd (NWell) with one row of contacts
+# along its long side and Metal1 over the contacts, box in nm. Returns the
+# Metal1 box. The NWell tap is nsd, because Magic puts nBuLay under every
+# NWell that holds an ntap.
+proc blotile::tap_strip {type x1 y1 x2 y2} {
+    set contacts {ptap ptapc nsd nsc}
+    if {![dict exists $contacts $type]} {
+        error "blotile: tap_strip: type must be ptap or nsd, not '$type'" {} {BLOTILE PARAM}
+    }
+    set encl [rn Cnt.c]
+    set across [expr {min($x2 - $x1, $y2 - $y1)}]
+    require tap_strip {$across >= [rn Cnt.a] + 2 * $encl} "tap narrower than a contact" Cnt.c
+    rect $type $x1 $y1 $x2 $y2
+    lassign [cut_fit [dict get $contacts $type] [expr {$x1 + $encl}] [expr {$y1 + $encl}] \
+        [expr {$x2 - $encl}] [expr {$y2 - $encl}]] cols rows region
+    lassign $region cx1 cy1 cx2 cy2
+    set c1 [rn M1.c1]
+    if {$x2 - $x1 >= $y2 - $y1} {
+        set box [list [expr {$cx1 - $c1}] $cy1 [expr {$cx2 + $c1}] $cy2]
+        return [rect metal1 {*}[m1_area $box x both]]
+    }
+    set box [list $cx1 [expr {$cy1 - $c1}] $cx2 [expr {$cy2 + $c1}]]
+    return [rect metal1 {*}[m1_area $box y both]]
+}
+
+proc blotile::ptap_strip {x1 y1 x2 y2} {
+    return [tap_strip ptap $x1 $y1 $x2 $y2]
+}
+
+proc blotile::ntap_strip {x1 y1 x2 y2} {
+    return [tap_strip nsd $x1 $y1 $x2 $y2]
 }
 
 # ------------------------------------------------------------------------------
@@ -165,4 +288,38 @@ proc blotile::via1_cross {m1 m2} {
     set y1 [expr {max($ay1 + [rn V1.c1], $by1 + [rn M2.c]) - $border}]
     set y2 [expr {min($ay2 - [rn V1.c1], $by2 - [rn M2.c]) + $border}]
     return [cut_fit via1 $x1 $y1 $x2 $y2]
+}
+
+# Metal from level first to level last (1 to 6, 6 being TopMetal1) over one
+# box in nm, with the largest via array of every level between. Returns the
+# box.
+proc blotile::via_stack {box first last} {
+    lassign $box x1 y1 x2 y2
+    if {!($first >= 1 && $last <= 6 && $first < $last)} {
+        error "blotile: via_stack: levels must rise within 1..6, not $first..$last" {} {BLOTILE PARAM}
+    }
+    set width  [expr {$x2 - $x1}]
+    set height [expr {$y2 - $y1}]
+    require via_stack {$width * $height >= [rule Mn.d] * 1e6} \
+        "box of [um $width] x [um $height] um under the metal area Mn.d" Mn.d
+    if {$last == 6} {
+        require via_stack {min($width, $height) >= [rn TM1.a]} \
+            "box of [um $width] x [um $height] um narrower than TM1.a" TM1.a
+    }
+    variable cuts
+    for {set level $first} {$level <= $last} {incr level} {
+        rect metal$level {*}$box
+    }
+    for {set level $first} {$level < $last} {incr level} {
+        set type via$level
+        set border [lindex [dict get $cuts $type] 0]
+        if {$level == 5} {
+            set inset [expr {[rn TV1.d] - $border}]
+        } else {
+            set inset [expr {[rn Vn.c1] - $border}]
+        }
+        cut_fit $type [expr {$x1 + $inset}] [expr {$y1 + $inset}] \
+            [expr {$x2 - $inset}] [expr {$y2 - $inset}]
+    }
+    return $box
 }

@@ -9,7 +9,7 @@ namespace eval blotile {
 
 proc blotile::gds_mark {layer datatype box} {
     variable gds_extra
-    lappend gds_extra [list $layer $datatype {*}$box]
+    lappend gds_extra [list $layer $datatype {*}[to_cell $box]]
 }
 
 # GDS 8-byte real: sign, excess-64 base-16 exponent, 56-bit fraction

@@ -14,9 +14,24 @@ namespace eval blotile {
     dict set rules grid        0.005
 
     # ------------------------------------------------------------------------
+    # NWell and Activ
+    # ------------------------------------------------------------------------
+    dict set rules NW.a        0.62
+    dict set rules NW.b        0.62
+    dict set rules NW.c        0.31
+    dict set rules NW.d        0.31
+    dict set rules NW.e        0.24
+    dict set rules NW.f        0.24
+    dict set rules nmosi.b     1.24
+    dict set rules nmosi.c     0.39
+    dict set rules Act.a       0.15
+    dict set rules Act.b       0.21
+
+    # ------------------------------------------------------------------------
     # GatPoly and pSD
     # ------------------------------------------------------------------------
     dict set rules Gat.a       0.13
+    dict set rules Gat.b       0.18
     dict set rules Gat.c       0.18
     dict set rules Gat.d       0.07
     dict set rules pSD.c1      0.03
@@ -45,15 +60,25 @@ namespace eval blotile {
     dict set rules V1.c1       0.05
     dict set rules M2.c        0.005
     dict set rules M2.c1       0.05
+    dict set rules Mn.a        0.20
+    dict set rules Mn.b        0.21
+    dict set rules Mn.d        0.144
+    dict set rules Vn.a        0.19
+    dict set rules Vn.b        0.22
+    dict set rules Vn.c        0.005
+    dict set rules Vn.c1       0.05
     dict set rules TV1.a       0.42
     dict set rules TV1.b       0.42
+    dict set rules TV1.c       0.10
     dict set rules TV1.d       0.42
     dict set rules TM1.a       1.64
+    dict set rules TM1.b       1.64
 
     # ------------------------------------------------------------------------
     # MIM capacitor
     # ------------------------------------------------------------------------
     dict set rules MIM.a       1.14
+    dict set rules MIM.b       0.60
     dict set rules MIM.c       0.60
     dict set rules MIM.d       0.36
     dict set rules MIM.e       0.60
