@@ -7,7 +7,7 @@ $(error PDK_ROOT is not set; it must hold ihp-sg13g2)
 endif
 export PDK := ihp-sg13g2
 
-CELLS   := sw_nmos cmim_unit rppd_unit
+CELLS   := sw_nmos cmim_unit rppd_unit ptap_ring nwell_ring delay_cell xor2 inv_buf
 LIBRARY := $(wildcard lib/blotile/*.tcl)
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 GDS     := $(CELLS:%=build/%.gds)
@@ -69,3 +69,4 @@ clean:
 .PHONY: char
 char: all
 	tclsh char/leaf.tcl
+	tclsh char/delay.tcl

@@ -35,6 +35,8 @@ namespace eval blotile {
     dict set rules Gat.c       0.18
     dict set rules Gat.d       0.07
     dict set rules pSD.c1      0.03
+    dict set rules pSD.i       0.30
+    dict set rules pSD.j       0.30
 
     # ------------------------------------------------------------------------
     # Cont

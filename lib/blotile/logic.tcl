@@ -1,0 +1,362 @@
+# ==============================================================================
+# logic.tcl   static CMOS gates of the command circuit
+# ==============================================================================
+
+# ------------------------------------------------------------------------------
+# Row plan
+# ------------------------------------------------------------------------------
+
+# Heights in nm of every gate in this file, from the VSS rail at y = 0 up to
+# the VDD rail. The space between the rows always holds three tiers of poly
+# contacts, so that gates drawn at the same finger widths abut with their
+# rails in line, whatever they route there.
+proc blotile::logic_plan {wn wp} {
+    set cont [rn Cnt.a]
+    set tap  [expr {$cont + 2 * [rn Cnt.c]}]
+
+    # Magic grows pSD 0.03 um past a p+ tap and stops it 0.03 um short of an
+    # n+ tap, so both taps keep that much more than pSD.j and pSD.i.
+    set bloat 30
+    set gap [snap_up [expr {max([rn pSD.j], [rn pSD.i]) + $bloat}]]
+
+    # contact tiers between the rows
+    set lift   [expr {max([rn Gat.d] + [rn Cnt.d], [rn Cnt.e])}]
+    set pitch  [expr {max($cont + 2 * [rn Cnt.d] + [rn Gat.b], $cont + 2 * [rn M1.c1] + [rn M1.b])}]
+    set middle [expr {max(2 * $lift + 2 * $pitch + $cont, [rn NW.c] + [rn NW.d])}]
+
+    set ny  [expr {$tap + $gap}]
+    set mid [expr {$ny + $wn}]
+    set py  [expr {$mid + $middle}]
+    set vdd [expr {$py + $wp + $gap}]
+    set top [expr {$vdd + $tap}]
+    set low  [expr {$mid + $lift}]
+    set high [expr {$py - $lift - $cont}]
+    set centre [snap_down [expr {($low + $high) / 2}]]
+    return [dict create vss [list 0 $tap] vdd [list $vdd $top] ny $ny py $py \
+        tiers [list $low $centre $high] \
+        well [list [expr {$py - [rn NW.c]}] [expr {$top + [rn NW.e]}]]]
+}
+
+# Space from a cell side to its diffusion, half of Act.b, so that neighbours
+# abut
+proc blotile::logic_margin {} {
+    return [snap_up [expr {([rn Act.b] + 1) / 2}]]
+}
+
+proc blotile::logic_check {what wn wp l} {
+    require $what {$l >= [rn Gat.a]} "L of [um $l] um is under Gat.a" Gat.a
+    foreach {name w} [list wn $wn wp $wp] {
+        require $what {$w >= [rn Cnt.a] + 2 * [rn Cnt.c]} \
+            "-$name of [um $w] um leaves no room for a contact" Cnt.c
+    }
+}
+
+# ------------------------------------------------------------------------------
+# Rails
+# ------------------------------------------------------------------------------
+
+# ptap strip of VSS at the bottom and NWell tap strip of VDD at the top, both
+# over the whole width (nm), with the NWell of the upper row. Returns the
+# Metal1 rails as a port dict.
+proc blotile::logic_rails {width plan} {
+    # Contacts keep half of Cnt.b from the cell sides.
+    set inset [expr {[snap_up [expr {([rn Cnt.b] + 1) / 2}]] - [rn Cnt.c]}]
+    set right [expr {$width - $inset}]
+
+    lassign [dict get $plan vss] y1 y2
+    rect ptap 0 $y1 $width $y2
+    ptap_strip $inset $y1 $right $y2
+    set vss [rect metal1 0 $y1 $width $y2]
+
+    lassign [dict get $plan vdd] y1 y2
+    rect nsd 0 $y1 $width $y2
+    ntap_strip $inset $y1 $right $y2
+    set vdd [rect metal1 0 $y1 $width $y2]
+
+    # The NWell runs NW.e past the cell sides to enclose the tap ends.
+    lassign [dict get $plan well] y1 y2
+    set margin [rn NW.e]
+    rect nwell -$margin $y1 [expr {$width + $margin}] $y2
+    return [dict create VSS [list metal1 $vss] VDD [list metal1 $vdd]]
+}
+
+# ------------------------------------------------------------------------------
+# Diffusion rows
+# ------------------------------------------------------------------------------
+
+# Half the growth of a contact column's Metal1 over its contacts, which
+# leaves room for a Via1 as in mos_fingers
+proc blotile::column_widen {} {
+    set via [expr {[rn V1.a] + 2 * [rn V1.c]}]
+    return [expr {([snap_up [expr {max([rn Cnt.a], $via)}]] - [rn Cnt.a]) / 2}]
+}
+
+# Diffusion strip along x, lower left corner at x0 y0 (nm), drawn from a
+# sequence of c (contact column) and g (gate). Two gates side by side share
+# an uncontacted node gap nm long. Returns a dict with the keys of
+# mos_fingers.
+proc blotile::mos_row {x0 y0 type w l sequence gap} {
+    if {$type ni {n p}} {
+        error "blotile: mos_row: type must be n or p, not '$type'" {} {BLOTILE PARAM}
+    }
+    if {![regexp {^c(g+c)+$} $sequence]} {
+        error "blotile: mos_row: '$sequence' must run from contact to contact with gates between" \
+            {} {BLOTILE PARAM}
+    }
+    set cont    [rn Cnt.a]
+    set encl    [rn Cnt.c]
+    set to_gate [rn Cnt.f]
+    set diff  [dict get {n ndiff p pdiff} $type]
+    set gate  [dict get {n nfet p pfet} $type]
+    set dcont [dict get {n ndc p pdc} $type]
+
+    # positions along the strip
+    set x [expr {$x0 + $encl}]
+    set previous {}
+    set contacts {}
+    set gates {}
+    foreach item [split $sequence {}] {
+        if {$previous eq "g" && $item eq "g"} {
+            incr x $gap
+        } elseif {$previous ne ""} {
+            incr x $to_gate
+        }
+        if {$item eq "c"} {
+            lappend contacts $x
+            incr x $cont
+        } else {
+            lappend gates [list $x [expr {$x + $l}]]
+            incr x $l
+        }
+        set previous $item
+    }
+    set diffbox [rect $diff $x0 $y0 [expr {$x + $encl}] [expr {$y0 + $w}]]
+
+    # contact columns
+    set widen [column_widen]
+    lassign [cut_plan $dcont $x0 [expr {$y0 + $encl}] [expr {$x0 + $cont}] [expr {$y0 + $w - $encl}]] \
+        - rows region
+    lassign $region - cy1 - cy2
+    set columns {}
+    foreach cx $contacts {
+        cut_array $dcont $cx $cy1 1 $rows
+        set m1 [m1_area [list [expr {$cx - $widen}] [expr {$cy1 - [rn M1.c1]}] \
+            [expr {$cx + $cont + $widen}] [expr {$cy2 + [rn M1.c1]}]] y both]
+        rect metal1 {*}$m1
+        lappend columns [list [lindex $m1 0] [lindex $m1 2]]
+    }
+
+    # gates
+    set ext [rn Gat.c]
+    foreach item $gates {
+        lassign $item gx1 gx2
+        rect poly $gx1 [expr {$y0 - $ext}] $gx2 [expr {$y0 + $w + $ext}]
+        rect $gate $gx1 $y0 $gx2 [expr {$y0 + $w}]
+    }
+
+    return [dict create columns $columns gates $gates cont_y [list $cy1 $cy2] \
+        m1_y [list [lindex $m1 1] [lindex $m1 3]] diff $diffbox rows $rows]
+}
+
+# ------------------------------------------------------------------------------
+# Gate pads
+# ------------------------------------------------------------------------------
+
+# Width in nm of a gate pad's Metal1, which holds M1.d on its own
+proc blotile::pad_width {} {
+    set height [expr {[rn Cnt.a] + 2 * [rn M1.c1]}]
+    return [snap_up [expr {int(ceil([rule M1.d] * 1e6 / $height))}]]
+}
+
+# Contacted poly pad on the left or right of a gate (x1 x2), the contact's
+# bottom edge at y (nm). The Metal1 starts inset nm back from the gate's far
+# edge and grows away from the gate. Returns the Metal1 box.
+proc blotile::gate_pad {gate side y inset} {
+    if {$side ni {left right}} {
+        error "blotile: gate_pad: side must be left or right, not '$side'" {} {BLOTILE PARAM}
+    }
+    lassign $gate x1 x2
+    set cont  [rn Cnt.a]
+    set encl  [rn Cnt.d]
+    set c1    [rn M1.c1]
+    set width [pad_width]
+    set py1 [expr {$y - $encl}]
+    set py2 [expr {$y + $cont + $encl}]
+    if {$side eq "left"} {
+        set edge [expr {$x2 - $inset}]
+        set cx [expr {$edge - $cont}]
+        rect poly [expr {$cx - $encl}] $py1 $x2 $py2
+        set m1 [list [expr {$edge - $width}] [expr {$y - $c1}] $edge [expr {$y + $cont + $c1}]]
+    } else {
+        set edge [expr {$x1 + $inset}]
+        set cx $edge
+        rect poly $x1 $py1 [expr {$edge + $cont + $encl}] $py2
+        set m1 [list $edge [expr {$y - $c1}] [expr {$edge + $width}] [expr {$y + $cont + $c1}]]
+    }
+    rect pc $cx $y [expr {$cx + $cont}] [expr {$y + $cont}]
+    return [rect metal1 {*}$m1]
+}
+
+# One Via1 in the middle of a pad's Metal1. Returns the via region.
+proc blotile::pad_via {m1} {
+    lassign $m1 x1 y1 x2 y2
+    set span [cut_span via1 1]
+    set x [snap_down [expr {($x1 + $x2 - $span) / 2}]]
+    set y [snap_down [expr {($y1 + $y2 - $span) / 2}]]
+    return [cut_array via1 $x $y 1 1]
+}
+
+# ------------------------------------------------------------------------------
+# inv_buf
+# ------------------------------------------------------------------------------
+
+# Inverter of nf fingers in each row, -wn and -wp being the width of one
+# finger, so that a chain tapered by nf keeps one height. The gates run
+# straight from row to row, are joined by a poly bar above the NMOS and are
+# contacted once, left of the first gate. Odd columns are drains and run
+# through the middle, joined there by a Metal1 strap.
+proc blotile::inv_buf {args} {
+    set p [params inv_buf {wn 1.0 wp 2.0 l 0.13 nf 1} $args]
+    set wn [nm [dict get $p wn]]
+    set wp [nm [dict get $p wp]]
+    set l  [nm [dict get $p l]]
+    set nf [dict get $p nf]
+    logic_check inv_buf $wn $wp $l
+
+    set plan [logic_plan $wn $wp]
+    set x0 [logic_margin]
+    set ny [dict get $plan ny]
+    set py [dict get $plan py]
+    set nmos [mos_fingers $x0 $ny -type n -w [um $wn] -l [um $l] -nf $nf]
+    set pmos [mos_fingers $x0 $py -type p -w [um $wp] -l [um $l] -nf $nf]
+    set width [expr {[lindex [dict get $nmos diff] 2] + $x0}]
+    set ports [logic_rails $width $plan]
+    lassign [dict get $plan tiers] low centre high
+
+    # gates
+    set cont [rn Cnt.a]
+    set gates [dict get $nmos gates]
+    foreach gate $gates {
+        lassign $gate x1 x2
+        rect poly $x1 [expr {$ny + $wn}] $x2 $py
+    }
+    if {$nf > 1} {
+        rect poly [lindex $gates 0 0] $low [lindex $gates end 1] [expr {$low + $cont}]
+    }
+    set columns [dict get $nmos columns]
+    set inset [expr {[rn M1.b] - ([lindex $columns 1 0] - [lindex $gates 0 1])}]
+    dict set ports A [list metal1 [gate_pad [lindex $gates 0] left $centre $inset]]
+
+    # sources to the rails, drains through the middle
+    lassign [dict get $nmos m1_y] nbottom ntop
+    lassign [dict get $pmos m1_y] pbottom ptop
+    set floor   [lindex [dict get $plan vss] 0]
+    set ceiling [lindex [dict get $plan vdd] 1]
+    set drains {}
+    set k 0
+    foreach column $columns {
+        lassign $column x1 x2
+        if {$k % 2 == 0} {
+            rect metal1 $x1 $floor $x2 $ntop
+            rect metal1 $x1 $pbottom $x2 $ceiling
+        } else {
+            lappend drains [rect metal1 $x1 $nbottom $x2 $ptop]
+        }
+        incr k
+    }
+    if {[llength $drains] == 1} {
+        set output [lindex $drains 0]
+    } else {
+        set c1 [rn M1.c1]
+        set output [rect metal1 [lindex $drains 0 0] [expr {$centre - $c1}] \
+            [lindex $drains end 2] [expr {$centre + $cont + $c1}]]
+    }
+    dict set ports Y [list metal1 $output]
+    return $ports
+}
+
+# ------------------------------------------------------------------------------
+# xor2
+# ------------------------------------------------------------------------------
+
+# XOR of two inputs given in both polarities, Y = A xor B, with one
+# transistor of -wn or -wp for each input in each network:
+#
+#   NMOS   VSS | B | A  | Y | AN | BN | VSS    pull-down (A B) || (AN BN)
+#   PMOS   VDD | B | AN | Y | A  | BN | VDD    pull-up   (AN B) || (A BN)
+#
+# A and AN drive the transistors next to Y in both networks and B and BN
+# those next to the rails, and the two branches of each row mirror each
+# other about Y, so that every input edge sees the same stack position on
+# its way up and down. B and BN run straight from row to row. A crosses in
+# poly from the inner left gate below to the inner right gate above, under
+# the output, and AN has a pad on each row joined on Metal2.
+proc blotile::xor2 {args} {
+    variable cuts
+    set p [params xor2 {wn 1.0 wp 2.0 l 0.13} $args]
+    set wn [nm [dict get $p wn]]
+    set wp [nm [dict get $p wp]]
+    set l  [nm [dict get $p l]]
+    logic_check xor2 $wn $wp $l
+
+    # The series node is long enough for a pad of the inner gate to clear
+    # the outer gate in poly and the outer column in Metal1.
+    set cont  [rn Cnt.a]
+    set encl  [rn Cnt.d]
+    set widen [column_widen]
+    set inset [expr {[rn M1.b] + $widen - [rn Cnt.f]}]
+    set gap [expr {max([rn Gat.b], $inset + $cont + $encl + [rn Gat.b] - $l, \
+        $inset + [pad_width] + [rn M1.b] + $widen - [rn Cnt.f] - 2 * $l)}]
+
+    set plan [logic_plan $wn $wp]
+    set x0 [logic_margin]
+    set ny [dict get $plan ny]
+    set py [dict get $plan py]
+    set nmos [mos_row $x0 $ny n $wn $l cggcggc $gap]
+    set pmos [mos_row $x0 $py p $wp $l cggcggc $gap]
+    set width [expr {[lindex [dict get $nmos diff] 2] + $x0}]
+    set ports [logic_rails $width $plan]
+    lassign [dict get $plan tiers] low centre high
+    set mid [expr {$ny + $wn}]
+    lassign [dict get $nmos gates] outer_left inner_left inner_right outer_right
+
+    # B and BN
+    foreach gate [list $outer_left $outer_right] {
+        lassign $gate x1 x2
+        rect poly $x1 $mid $x2 $py
+    }
+    dict set ports B  [list metal1 [gate_pad $outer_left left $centre $inset]]
+    dict set ports BN [list metal1 [gate_pad $outer_right right $centre $inset]]
+
+    # A
+    lassign $inner_left  lx1 lx2
+    lassign $inner_right rx1 rx2
+    rect poly $lx1 $mid $lx2 [expr {$centre + $cont}]
+    rect poly $lx1 $centre $rx2 [expr {$centre + $cont}]
+    rect poly $rx1 $centre $rx2 $py
+    dict set ports A [list metal1 [gate_pad $inner_left left $low $inset]]
+
+    # AN
+    rect poly $rx1 $mid $rx2 [expr {$low + $cont + $encl}]
+    rect poly $lx1 [expr {$high - $encl}] $lx2 $py
+    lassign [pad_via [gate_pad $inner_right right $low $inset]] ax1 ay1 ax2 ay2
+    lassign [pad_via [gate_pad $inner_left left $high $inset]] bx1 by1 bx2 by2
+    set cap [expr {[rn M2.c1] - [lindex [dict get $cuts via1] 0]}]
+    rect metal2 $ax1 [expr {$ay1 - $cap}] $ax2 $by2
+    dict set ports AN [list metal2 [rect metal2 [expr {$bx1 - $cap}] $by1 $ax2 $by2]]
+
+    # output and sources
+    lassign [dict get $nmos columns] left output right
+    lassign [dict get $nmos m1_y] nbottom ntop
+    lassign [dict get $pmos m1_y] pbottom ptop
+    lassign $output x1 x2
+    dict set ports Y [list metal1 [rect metal1 $x1 $nbottom $x2 $ptop]]
+    set floor   [lindex [dict get $plan vss] 0]
+    set ceiling [lindex [dict get $plan vdd] 1]
+    foreach column [list $left $right] {
+        lassign $column x1 x2
+        rect metal1 $x1 $floor $x2 $ntop
+        rect metal1 $x1 $pbottom $x2 $ceiling
+    }
+    return $ports
+}
