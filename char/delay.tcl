@@ -165,7 +165,7 @@ proc delay_high_gain {rows limit} {
 }
 
 proc delay_report {results conditions corners currents commit netlist} {
-    global delay_gain_least delay_gain_third
+    global delay_gain_least delay_gain_third delay_ring_low delay_ring_high
     set title "delay_cell characterisation"
     set rule [string repeat = [string length $title]]
     set lines [list \
@@ -381,9 +381,9 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         append commit " with uncommitted changes"
     }
     set conditions [delay_conditions [file join signoff npath_bpf.limits.toml] $delay_corners]
+    set text [delay_report $results $conditions $delay_corners $delay_currents $commit $netlist]
     set handle [open [file join doc delay_char.rst] w]
-    puts -nonewline $handle [delay_report $results $conditions $delay_corners \
-        $delay_currents $commit $netlist]
+    puts -nonewline $handle $text
     close $handle
     puts "wrote doc/delay_char.rst"
 }

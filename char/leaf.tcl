@@ -77,8 +77,9 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     if {[exec git status --porcelain -- lib layout schematic benches] ne ""} {
         append commit " with uncommitted changes"
     }
+    set text [leaf_table $results $corners $commit]
     set handle [open [file join doc leaf_char.rst] w]
-    puts -nonewline $handle [leaf_table $results $corners $commit]
+    puts -nonewline $handle $text
     close $handle
     puts "wrote doc/leaf_char.rst"
 }

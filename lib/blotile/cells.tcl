@@ -20,38 +20,18 @@ proc blotile::sw_nmos {args} {
 
     set f [mos_fingers 0 0 -type n -w [um $wf] -l [dict get $p l] -nf $nf]
     set columns [dict get $f columns]
-    set gates   [dict get $f gates]
     lassign [dict get $f m1_y] my1 my2
 
-    # gate bars
+    # gate bars, joined by Metal1 rails at the sides
     set cont [rn Cnt.a]
     set encl [rn Cnt.d]
-    set gap  [expr {max([rn Gat.d], [rn Cnt.e] - $encl, $my2 - $wf + [rn M1.b] - $encl)}]
-    set gap  [snap_up $gap]
-    set gx1  [lindex $gates 0 0]
-    set gx2  [lindex $gates end 1]
     set rail  300
     set left  [expr {[lindex $columns 0 0] - [rn M1.e] - $rail}]
     set right [expr {[lindex $columns end 1] + [rn M1.e] + $rail}]
     set bars {}
     foreach side {top bottom} {
-        if {$side eq "top"} {
-            set by1 [expr {$wf + $gap}]
-        } else {
-            set by1 [expr {-$gap - $cont - 2 * $encl}]
-        }
-        set by2 [expr {$by1 + $cont + 2 * $encl}]
-        rect poly $gx1 $by1 $gx2 $by2
-        foreach gate $gates {
-            lassign $gate x1 x2
-            if {$side eq "top"} {
-                rect poly $x1 $wf $x2 $by1
-            } else {
-                rect poly $x1 $by2 $x2 0
-            }
-        }
-        cut_fit pc [expr {$gx1 + $encl}] [expr {$by1 + $encl}] [expr {$gx2 - $encl}] [expr {$by2 - $encl}]
-        lappend bars [rect metal1 $left [expr {$by1 + $encl}] $right [expr {$by2 - $encl}]]
+        lassign [gate_bar $f $side] - y1 - y2
+        lappend bars [rect metal1 $left $y1 $right $y2]
     }
     lassign $bars top bottom
     rect metal1 $left [lindex $bottom 1] [expr {$left + $rail}] [lindex $top 3]
@@ -76,7 +56,7 @@ proc blotile::sw_nmos {args} {
 
     # body tap
     set ty2 [expr {[lindex $bottom 1] - [rn M1.b] - [rn Cnt.c]}]
-    set ty2 [expr {min($ty2, -$gap - $cont - 2 * $encl - [rn Gat.d])}]
+    set ty2 [expr {min($ty2, [lindex $bottom 1] - $encl - [rn Gat.d])}]
     set ty1 [expr {$ty2 - $cont - 2 * [rn Cnt.c]}]
     set tap [ptap_strip $left $ty1 $right $ty2]
 

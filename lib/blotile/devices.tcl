@@ -221,6 +221,20 @@ proc blotile::gate_bar {fingers side {first 0} {last end}} {
     return [rect metal1 {*}[m1_area [list [expr {$cx1 - $c1}] $cy1 [expr {$cx2 + $c1}] $cy2] x both]]
 }
 
+# One-finger MOS with its gate bar on the given side. Returns the port dict
+# of D, G and S, all on Metal1.
+proc blotile::mos_unit {args} {
+    set p [params mos_unit {type n w 1.0 l 0.13 gate bottom} $args]
+    set fingers [mos_fingers 0 0 -type [dict get $p type] -w [dict get $p w] -l [dict get $p l]]
+    set gate [gate_bar $fingers [dict get $p gate]]
+    lassign [dict get $fingers m1_y] y1 y2
+    lassign [dict get $fingers columns] source drain
+    return [dict create \
+        D [list metal1 [list [lindex $drain 0] $y1 [lindex $drain 1] $y2]] \
+        G [list metal1 $gate] \
+        S [list metal1 [list [lindex $source 0] $y1 [lindex $source 1] $y2]]]
+}
+
 # ------------------------------------------------------------------------------
 # Taps
 # ------------------------------------------------------------------------------

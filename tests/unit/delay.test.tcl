@@ -164,3 +164,37 @@ check  delay_ring_second_measure {
     expr {[dict get $ring f_ring_mhz] > 0
         && [delay_within [dict get $ring delay_ps] [dict get $ring delay2_ps] 0.05]}
 } 1
+
+# ------------------------------------------------------------------------------
+# Report from made-up figures
+# ------------------------------------------------------------------------------
+
+proc delay_report_case {gains} {
+    global delay_figures
+    set results {}
+    foreach corner {tt ss_hot} scale {1.0 0.8} {
+        foreach current {80 100 300} f {140 160 320} gain $gains {
+            foreach figure $delay_figures {
+                dict set results $corner $current $figure 0.5
+            }
+            dict set results $corner $current itail_ua $current
+            dict set results $corner $current gain $gain
+            dict set results $corner $current f_ring_mhz [expr {$f * $scale}]
+        }
+    }
+    set conditions {tt {process tt vdd 1.2 temp 27} ss_hot {process ss vdd 1.14 temp 125}}
+    return [delay_report $results $conditions {tt ss_hot} {80 100 300} abc1234 schematic]
+}
+
+check  delay_report_meets {
+    set text [delay_report_case {1.6 1.7 2.0}]
+    list [string match {*The gain at 80 uA meets the minimum*} $text] \
+        [string match "*ss_hot  80 *none in the swept range*" $text]
+} {1 1}
+check  delay_report_short {
+    string match {*The gain at 80 uA does not meet the minimum of 1.5 at tt and ss_hot*} \
+        [delay_report_case {1.5 1.7 2.0}]
+} 1
+check  delay_report_third {
+    string match {*tt * 80 *1.600*100, 300*} [delay_report_case {1.6 2.7 3.0}]
+} 1

@@ -1,0 +1,253 @@
+==============================
+blotile command-circuit leaves
+==============================
+
+The command circuit of ``npath_bpf`` is tiled from five leaf cells: the
+ring's differential stage ``delay_cell``, the static CMOS gate ``xor2``, the
+buffer inverter ``inv_buf``, and the two guard rings ``ptap_ring`` and
+``nwell_ring``. Each is drawn by one procedure of the blotile package and
+passes the kit's DRC, LVS with sizes and extraction in ``signoff run``. The
+areas and wiring capacitances below come from the signoff run of commit
+b0dba20.
+
+
+1. delay_cell
+=============
+
+1.1 Circuit
+-----------
+
+The cell steers the current of an NMOS tail between the two halves of an
+NMOS pair. Each drain has a PMOS load in triode, whose gates share the line
+VPG, and a cap_cmim to VDD. The replica-bias loop of the VCO drives VPG so
+that a half-cell carrying the whole tail current sits VSW = 0.5 V below VDD.
+The tail's drain is a port, because the tail reference of the VCO is held at
+the replica's tail voltage. The cell does not invert from INP to OUTP, and the
+ring closes with one crossed pair.
+
+The devices are listed in the following table.
+
+======  ============  =========  ======  ==========================
+Device  Type          W (um)     L (um)  Connection
+======  ============  =========  ======  ==========================
+XM1     sg13_lv_nmos  16, 4 x 4  0.13    OUTN, gate INP, source TAIL
+XM2     sg13_lv_nmos  16, 4 x 4  0.13    OUTP, gate INN, source TAIL
+XM3     sg13_lv_pmos  16, 4 x 4  0.5     OUTN, gate VPG, source VDD
+XM4     sg13_lv_pmos  16, 4 x 4  0.5     OUTP, gate VPG, source VDD
+XM5     sg13_lv_nmos  20, 4 x 5  0.5     TAIL, gate VBN, source VSS
+XC1     cap_cmim      10 x 10    ..      VDD to OUTN
+XC2     cap_cmim      10 x 10    ..      VDD to OUTP
+======  ============  =========  ======  ==========================
+
+The sizes come from schematic probes at tt, ss_hot and ff_cold with an ideal
+replica bias. A ring of eight cells runs at 150 MHz to 250 MHz with tail
+currents between about 100 uA and 300 uA, inside the 2 mA that the current
+budget gives the ring. Loads of 16 um by 0.5 um keep VPG above 0.15 V at
+350 uA at ss_hot, so that the replica loop keeps its range. Narrower loads
+raise the gain a little but drive VPG below zero at that current. With the
+16 um pair, the source node of the pair stays 0.34 V above VSS at 350 uA,
+1.08 V, ss and -40 C, which is the headroom of the single tail device.
+
+The small-signal gain stays between 1.5 and 1.75 over the range. The triode
+loads saturate at the full tail current, so at balance each output sits
+close to VDD (76 mV below it at 100 uA and tt), where the load's small-signal
+resistance is low. The
+gain therefore stays below the 2.6 at which the third ring mode can also grow.
+The gain and delay over tail current are given in the document
+"delay_cell characterisation", which ``make char`` generates.
+
+1.2 Layout
+----------
+
+The tail sits over the VSS rail, with its sources dropping to the rail on
+Metal1 and its gate bar (VBN) above it. The pair is one diffusion of eight
+gates with a shared source in the middle. Its gate bars below the diffusion
+are INP (left half) and INN (right half). The TAIL net joins the tail drains
+and the pair sources on Metal2 at the left. The loads are one diffusion of
+eight gates in NWell, with the gate bar VPG below them and the sources rising
+to the NWell tap rail (VDD) on Metal1. Each output rises on Metal3 from the
+pair's drain strap to the load's drain strap.
+
+The two capacitors stand in a column on the right, OUTN below OUTP. A
+Metal3-to-Metal5 stack takes each output to the Metal5 bottom plate of its
+capacitor. The TopMetal1 top plates are joined by a TopMetal1 bar that keeps
+TM1.b from the plates, and a stack from Metal1 to TopMetal1 ties the bar to
+the VDD rail. VBN, VPG and the two rails run across the whole transistor
+column, so that cells placed side by side share them.
+
+The ports are listed in the following table.
+
+====  ======  ============================================
+Port  Layer   Description
+====  ======  ============================================
+INP   Metal1  gate bar of XM1, left side
+INN   Metal1  gate bar of XM2, right side
+OUTP  Metal3  drain of XM2 and XM4, bottom plate of XC2
+OUTN  Metal3  drain of XM1 and XM3, bottom plate of XC1
+VPG   Metal1  gate line of the loads, across the cell
+VBN   Metal1  gate line of the tail, across the cell
+TAIL  Metal2  tail drain and pair sources
+VDD   Metal1  NWell tap rail, on to the capacitor top plates
+VSS   Metal1  substrate tap rail
+====  ======  ============================================
+
+1.3 Parameters
+--------------
+
+The procedure ``blotile::delay_cell`` takes the following parameters.
+
+=======  ========  =====================================================
+Name     Default   Description
+=======  ========  =====================================================
+-wpair   16.0 um   width of each pair device, split into -nf fingers
+-wload   16.0 um   width of each load, split into -nf fingers
+-lload   0.5 um    length of the loads
+-wtail   20.0 um   width of the tail, split into -nf fingers
+-ltail   0.5 um    length of the tail
+-nf      4         fingers of each device
+-cap     10.0 um   side of each square cap_cmim
+=======  ========  =====================================================
+
+Every width must split into -nf fingers on the grid.
+
+
+2. xor2
+=======
+
+The gate is a static CMOS XOR of two full-swing inputs given in both
+polarities, as the CML-to-CMOS converters deliver them. It has eight
+transistors and no inverter. The pull-down network is (A, B) in series in
+parallel with (AN, BN), and the pull-up network is (AN, B) in parallel with
+(A, BN).
+
+The pulses that follow rising and falling input edges take different paths
+through the gate, so the stacks are ordered alike in both networks. A and AN
+drive the devices next to Y, and B and BN those next to the rails, with the
+two branches mirrored about Y. A crosses between the rows in poly under the
+output, and AN has a contact on each row, joined on Metal2. AN therefore
+carries about 0.2 fF more wiring than A in extraction.
+
+The ports are listed in the following table.
+
+====  ======  ===================================
+Port  Layer   Description
+====  ======  ===================================
+A     Metal1  input, next to Y in both networks
+AN    Metal2  complement of A
+B     Metal1  input, next to the rails
+BN    Metal1  complement of B
+Y     Metal1  output
+VDD   Metal1  NWell tap rail
+VSS   Metal1  substrate tap rail
+====  ======  ===================================
+
+The procedure ``blotile::xor2`` takes -wn and -wp (the width of every NMOS
+and PMOS, 1.0 um and 2.0 um by default) and -l (0.13 um).
+
+
+3. inv_buf
+==========
+
+The inverter is laid out like a standard cell, with the NMOS row over the
+VSS rail, the PMOS row in NWell under the VDD rail, and gates shared by both
+rows. Its parameters are -wn and -wp, the width of each finger (1.0 um and
+2.0 um by default), -nf, the number of fingers of each device (1), and -l
+(0.13 um). The widths are given per finger, so that a chain tapered by -nf
+keeps one height, and a skewed stage is made by the ratio of -wn to -wp.
+The ports are A (Metal1), Y (Metal1), VDD and VSS.
+
+Both gates are 5.66 um tall between rail edges, with the rails at the same
+heights, so that they abut. The space between the rows holds three tiers of
+poly contacts, which only xor2 needs. The NWell reaches 0.24 um beyond the
+cell sides to enclose the tap ends (NW.e), and a neighbour must merge it.
+
+
+4. ptap_ring and nwell_ring
+===========================
+
+The procedures ``blotile::ptap_ring`` and ``blotile::nwell_ring`` draw a
+closed ring around a given box, with a contact row along each side and
+Metal1 over the whole band. The bottom and top sides run the whole length,
+and the left and right sides fit between them, with their contacts kept
+Cnt.b from those of the other sides. Both return the outer and inner boxes
+and the four Metal1 sides.
+
+The NWell ring has its n+ tap inside the NWell band, enclosed by NW.e. The
+tap is drawn as Magic's nsd, because Magic places nBuLay under every NWell
+that holds an ntap. Its -fill parameter leaves the inside as it is (none),
+covers it with NWell for PMOS (nwell), or lays the ring and its inside on
+nBuLay (nbl), which isolates a p-well for NMOS such as the filter switches.
+
+The least spaces from the box to the ring are listed in the following table.
+
+====================  ==========  ==========================================
+Ring                  Least (um)  Rule
+====================  ==========  ==========================================
+ptap_ring             0.24        NW.f, which also covers Act.b
+nwell_ring            0.31        NW.d
+nwell_ring -fill nbl  0.46        nmosi.b over the 0.78 um band, and nmosi.c
+====================  ==========  ==========================================
+
+The box must hold the whole contents, poly ends included, because the p+ tap
+must keep pSD.j from an NFET gate. A box under Act.a on either side, a space
+under the least, or a band too narrow for a contact raises an error that
+names the rule.
+
+The procedure ``blotile::encloses`` checks that a set of boxes cuts a box off
+from the outside, with boxes that meet only at a corner counted as a gap.
+The tests use it on every ring, and again with each side removed and with
+one side a grid step short.
+
+signoff LVS refuses a cell whose schematic holds no device. The standalone
+cells ``ptap_ring`` and ``nwell_ring`` therefore hold one transistor of
+1 um by 0.13 um (NMOS and PMOS) whose body only the ring ties, so that LVS
+also shows the ring reaching the body.
+
+
+5. Extracted figures
+====================
+
+The bounding boxes, areas and wiring capacitances of the cells, as the
+signoff run printed them, are given in the following table.
+
+==========  ==============  ===========  ===========
+Cell        Size (um)       Area (um2)   Wiring (fF)
+==========  ==============  ===========  ===========
+delay_cell  28.28 x 23.40   661.75       34.87
+xor2        3.02 x 5.90     17.909       2.443
+inv_buf     1.50 x 5.90     8.895        1.168
+ptap_ring   2.01 x 2.76     5.8374       0.632
+nwell_ring  2.99 x 3.74     11.183       0.912
+==========  ==============  ===========  ===========
+
+Of the delay cell's wiring, OUTN carries 9.3 fF and OUTP 8.9 fF, mostly to
+VSS, VDD and TAIL. The 0.4 fF difference is about 0.2% of the output load.
+Each output line crosses the tail on Metal3, which gives 2.3 fF to 2.8 fF
+from each output to TAIL.
+
+
+6. Other sizes
+==============
+
+The procedures are also signed off for DRC, LVS and extraction at other
+sizes, by ``make sizes`` within ``make check``. The cases and the areas that
+the signoff run printed are given in the following table.
+
+===========  ==================================================  ==========
+Cell         Parameters                                          Area (um2)
+===========  ==================================================  ==========
+delay_small  -wpair 8.0 -wload 8.0 -wtail 10.0 -nf 2 -cap 8.0    441.54
+ptap_tight   ptap_ring at -space 0.24 around one NMOS            5.265
+ring_nbl     nwell_ring -fill nbl -space 0.46 around one NMOS    21.325
+inv_wide     inv_buf -wn 2.0 -wp 6.0 -nf 3                       27.544
+xor_wide     xor2 -wn 2.0 -wp 4.0                                26.969
+===========  ==================================================  ==========
+
+
+7. Checks
+=========
+
+DRC runs the kit's KLayout deck, without density and antenna rules. LVS
+compares device kinds and sizes with the schematics in ``schematic/``.
+Extraction gives capacitance only, with no wire resistance. No abutment of
+cells was signed off, and no ring was drawn around a tiled cell yet.
