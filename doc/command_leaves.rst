@@ -27,26 +27,27 @@ ring closes with one crossed pair.
 
 The devices are listed in the following table.
 
-======  ============  =========  ======  ==========================
-Device  Type          W (um)     L (um)  Connection
-======  ============  =========  ======  ==========================
-XM1     sg13_lv_nmos  16, 4 x 4  0.13    OUTN, gate INP, source TAIL
-XM2     sg13_lv_nmos  16, 4 x 4  0.13    OUTP, gate INN, source TAIL
-XM3     sg13_lv_pmos  16, 4 x 4  0.5     OUTN, gate VPG, source VDD
-XM4     sg13_lv_pmos  16, 4 x 4  0.5     OUTP, gate VPG, source VDD
-XM5     sg13_lv_nmos  20, 4 x 5  0.5     TAIL, gate VBN, source VSS
-XC1     cap_cmim      10 x 10    ..      VDD to OUTN
-XC2     cap_cmim      10 x 10    ..      VDD to OUTP
-======  ============  =========  ======  ==========================
+======  ============  ===========  ======  ===========================
+Device  Type          W (um)       L (um)  Connection
+======  ============  ===========  ======  ===========================
+XM1     sg13_lv_nmos  20, 4 x 5    0.13    OUTN, gate INP, source TAIL
+XM2     sg13_lv_nmos  20, 4 x 5    0.13    OUTP, gate INN, source TAIL
+XM3     sg13_lv_pmos  14, 4 x 3.5  0.5     OUTN, gate VPG, source VDD
+XM4     sg13_lv_pmos  14, 4 x 3.5  0.5     OUTP, gate VPG, source VDD
+XM5     sg13_lv_nmos  20, 4 x 5    0.5     TAIL, gate VBN, source VSS
+XC1     cap_cmim      10 x 10      ..      VDD to OUTN
+XC2     cap_cmim      10 x 10      ..      VDD to OUTP
+======  ============  ===========  ======  ===========================
 
 The sizes come from schematic probes at tt, ss_hot and ff_cold with an ideal
 replica bias. A ring of eight cells runs at 150 MHz to 250 MHz with tail
 currents between about 100 uA and 300 uA, inside the 2 mA that the current
-budget gives the ring. Loads of 16 um by 0.5 um keep VPG above 0.15 V at
-350 uA at ss_hot, so that the replica loop keeps its range. Narrower loads
-raise the gain a little but drive VPG below zero at that current. With the
-16 um pair, the source node of the pair stays 0.34 V above VSS at 350 uA,
-1.08 V, ss and -40 C, which is the headroom of the single tail device.
+budget gives the ring. The load width sets VPG at the greatest current and
+the gain at the least. Loads of 14 um by 0.5 um keep VPG near 0.17 V at
+300 uA at ss_hot, so that the replica loop keeps some range, while 16 um
+loads with a 16 um pair gave a gain of only 1.48 at 100 uA at ff_cold. The
+wider pair raises the gain and lowers its gate-source voltage, which leaves
+the single tail device more headroom at 1.08 V and -40 C.
 
 The small-signal gain stays between 1.5 and 1.75 over the range. The triode
 loads saturate at the full tail current, so at balance each output sits
@@ -99,8 +100,8 @@ The procedure ``blotile::delay_cell`` takes the following parameters.
 =======  ========  =====================================================
 Name     Default   Description
 =======  ========  =====================================================
--wpair   16.0 um   width of each pair device, split into -nf fingers
--wload   16.0 um   width of each load, split into -nf fingers
+-wpair   20.0 um   width of each pair device, split into -nf fingers
+-wload   14.0 um   width of each load, split into -nf fingers
 -lload   0.5 um    length of the loads
 -wtail   20.0 um   width of the tail, split into -nf fingers
 -ltail   0.5 um    length of the tail

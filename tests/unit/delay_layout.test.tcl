@@ -35,6 +35,12 @@ check  bar_narrow_gate  {
     set bars [lmap shape [blotile::shapes poly] {expr {[lindex $shape 3] - [lindex $shape 1]}}]
     expr {[lindex [lsort -integer $bars] end] >= 300}
 } 1
+check  unit_ports       {lsort [dict keys [blotile::mos_unit -type p -gate top]]} {D G S}
+check  unit_gate_side   {
+    set ports [blotile::mos_unit -gate top]
+    expr {[lindex [dict get $ports G] 1 1] > [lindex [dict get $ports D] 1 3]}
+} 1
+fails  unit_type        {blotile::mos_unit -type x}                       {BLOTILE PARAM} {*-type*}
 fails  bar_side         {blotile::gate_bar [blotile::mos_fingers 0 0] left} {BLOTILE PARAM} *side*
 
 check  tap_nwell_type   {blotile::ntap_strip 0 0 2000 300; llength [blotile::shapes nsc]} 1
@@ -59,12 +65,12 @@ check  via_overlap      {blotile::via_on 2 {0 0 1000 300} {300 0 600 2000}}   {1
 # delay_cell
 # ------------------------------------------------------------------------------
 
-fails  delay_split      {blotile::delay_cell -wpair 16.005}                  {BLOTILE RULE grid} {*does not split*}
+fails  delay_split      {blotile::delay_cell -wpair 20.005}                  {BLOTILE RULE grid} {*does not split*}
 check  delay_ports      {lsort [dict keys [blotile::delay_cell]]} {INN INP OUTN OUTP TAIL VBN VDD VPG VSS}
 
-# Gate areas: pair 2 x 16 x 0.13, tail 20 x 0.5, loads 2 x 16 x 0.5 um2
-check  delay_nfet_area  {blotile::delay_cell; close_to [layer_area nfet] [expr {2 * 16 * 0.13 + 20 * 0.5}]} 1
-check  delay_pfet_area  {blotile::delay_cell; close_to [layer_area pfet] [expr {2 * 16 * 0.5}]} 1
+# Gate areas: pair 2 x 20 x 0.13, tail 20 x 0.5, loads 2 x 14 x 0.5 um2
+check  delay_nfet_area  {blotile::delay_cell; close_to [layer_area nfet] [expr {2 * 20 * 0.13 + 20 * 0.5}]} 1
+check  delay_pfet_area  {blotile::delay_cell; close_to [layer_area pfet] [expr {2 * 14 * 0.5}]} 1
 check  delay_mim_area   {blotile::delay_cell; close_to [layer_area mimcap] 200.0} 1
 check  delay_sizes      {
     blotile::delay_cell -wpair 8.0 -wload 8.0 -wtail 10.0 -nf 2 -cap 8.0
