@@ -35,19 +35,22 @@ XM2     sg13_lv_nmos  20, 4 x 5    0.13    OUTP, gate INN, source TAIL
 XM3     sg13_lv_pmos  14, 4 x 3.5  0.5     OUTN, gate VPG, source VDD
 XM4     sg13_lv_pmos  14, 4 x 3.5  0.5     OUTP, gate VPG, source VDD
 XM5     sg13_lv_nmos  20, 4 x 5    0.5     TAIL, gate VBN, source VSS
-XC1     cap_cmim      10 x 10      ..      VDD to OUTN
-XC2     cap_cmim      10 x 10      ..      VDD to OUTP
+XC1     cap_cmim      9 x 9        ..      VDD to OUTN
+XC2     cap_cmim      9 x 9        ..      VDD to OUTP
 ======  ============  ===========  ======  ===========================
 
 The sizes come from schematic probes at tt, ss_hot and ff_cold with an ideal
-replica bias. A ring of eight cells runs at 150 MHz to 250 MHz with tail
-currents between about 100 uA and 300 uA, inside the 2 mA that the current
-budget gives the ring. The load width sets VPG at the greatest current and
-the gain at the least. Loads of 14 um by 0.5 um keep VPG near 0.17 V at
-300 uA at ss_hot, so that the replica loop keeps some range, while 16 um
-loads with a 16 um pair gave a gain of only 1.48 at 100 uA at ff_cold. The
-wider pair raises the gain and lowers its gate-source voltage, which leaves
-the single tail device more headroom at 1.08 V and -40 C.
+replica bias, checked on the extracted cell. A ring of eight cells runs at
+150 MHz to 250 MHz with tail currents between about 85 uA and 260 uA, so that
+the ring stays inside the 2.4 mA that the current budget gives it at ss_hot.
+The load width sets VPG at the greatest current and the gain at the least.
+Loads of 14 um by 0.5 um keep VPG near 0.19 V at 280 uA at ss_hot, so that
+the replica loop keeps some range, while 16 um loads with a 16 um pair gave a
+gain of only 1.48 at 100 uA at ff_cold. The wider pair raises the gain and
+lowers its gate-source voltage, which leaves the single tail device more
+headroom at 1.08 V and -40 C. With 10 um capacitors the extracted ring needed
+350 uA for 250 MHz at ss_hot, where VPG fell to 0.11 V, so they were made
+9 um.
 
 The small-signal gain stays between 1.5 and 1.75 over the range. The triode
 loads saturate at the full tail current, so at balance each output sits
@@ -106,7 +109,7 @@ Name     Default   Description
 -wtail   20.0 um   width of the tail, split into -nf fingers
 -ltail   0.5 um    length of the tail
 -nf      4         fingers of each device
--cap     10.0 um   side of each square cap_cmim
+-cap     9.0 um    side of each square cap_cmim
 =======  ========  =====================================================
 
 Every width must split into -nf fingers on the grid.

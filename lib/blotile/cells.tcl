@@ -170,7 +170,7 @@ proc blotile::ports {boxes order} {
 # NWell above, and a cap_cmim from each output to VDD in a column on the
 # right. Output OUTN is the drain of the INP device. Returns the port dict.
 proc blotile::delay_cell {args} {
-    set p [params delay_cell {wpair 20.0 wload 14.0 lload 0.5 wtail 20.0 ltail 0.5 nf 4 cap 10.0} $args]
+    set p [params delay_cell {wpair 20.0 wload 14.0 lload 0.5 wtail 20.0 ltail 0.5 nf 4 cap 9.0} $args]
     set nf [dict get $p nf]
     foreach name {wpair wload wtail} {
         set total [nm [dict get $p $name]]

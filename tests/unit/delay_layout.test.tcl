@@ -71,7 +71,7 @@ check  delay_ports      {lsort [dict keys [blotile::delay_cell]]} {INN INP OUTN 
 # Gate areas: pair 2 x 20 x 0.13, tail 20 x 0.5, loads 2 x 14 x 0.5 um2
 check  delay_nfet_area  {blotile::delay_cell; close_to [layer_area nfet] [expr {2 * 20 * 0.13 + 20 * 0.5}]} 1
 check  delay_pfet_area  {blotile::delay_cell; close_to [layer_area pfet] [expr {2 * 14 * 0.5}]} 1
-check  delay_mim_area   {blotile::delay_cell; close_to [layer_area mimcap] 200.0} 1
+check  delay_mim_area   {blotile::delay_cell; close_to [layer_area mimcap] 162.0} 1
 check  delay_sizes      {
     blotile::delay_cell -wpair 8.0 -wload 8.0 -wtail 10.0 -nf 2 -cap 8.0
     list [close_to [layer_area pfet] 8.0] [close_to [layer_area mimcap] 128.0]
