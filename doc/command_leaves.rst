@@ -8,7 +8,7 @@ buffer inverter ``inv_buf``, and the two guard rings ``ptap_ring`` and
 ``nwell_ring``. Each is drawn by one procedure of the blotile package and
 passes the kit's DRC, LVS with sizes and extraction in ``signoff run``. The
 areas and wiring capacitances below come from the signoff run of commit
-b0dba20.
+fb5575a.
 
 
 1. delay_cell
@@ -40,23 +40,24 @@ XC2     cap_cmim      9 x 9        ..      VDD to OUTP
 ======  ============  ===========  ======  ===========================
 
 The sizes come from schematic probes at tt, ss_hot and ff_cold with an ideal
-replica bias, checked on the extracted cell. A ring of eight cells runs at
-150 MHz to 250 MHz with tail currents between about 85 uA and 260 uA, so that
-the ring stays inside the 2.4 mA that the current budget gives it at ss_hot.
-The load width sets VPG at the greatest current and the gain at the least.
-Loads of 14 um by 0.5 um keep VPG near 0.19 V at 280 uA at ss_hot, so that
-the replica loop keeps some range, while 16 um loads with a 16 um pair gave a
-gain of only 1.48 at 100 uA at ff_cold. The wider pair raises the gain and
+replica bias, checked on the extracted cell. A ring of eight extracted cells
+covers 150 MHz to 250 MHz at every CI corner with tail currents between about
+90 uA (ff_cold) and 255 uA (ss_hot), so that the ring stays inside the 2.4 mA
+that the current budget gives it at ss_hot. The load width sets VPG at the
+greatest current and the gain at the least. Loads of 14 um by 0.5 um leave
+VPG at 0.23 V at 250 uA at ss_hot, so that the replica loop keeps some range,
+while 16 um loads with a 16 um pair gave a gain of only 1.48 at 100 uA at
+ff_cold. The wider pair raises the gain and
 lowers its gate-source voltage, which leaves the single tail device more
 headroom at 1.08 V and -40 C. With 10 um capacitors the extracted ring needed
 350 uA for 250 MHz at ss_hot, where VPG fell to 0.11 V, so they were made
 9 um.
 
-The small-signal gain stays between 1.5 and 1.75 over the range. The triode
+The small-signal gain of the extracted cell lies between 1.62 and 1.93 from
+60 uA to 400 uA at the three corners, and is 1.64 or more at 80 uA. The triode
 loads saturate at the full tail current, so at balance each output sits
-close to VDD (76 mV below it at 100 uA and tt), where the load's small-signal
-resistance is low. The
-gain therefore stays below the 2.6 at which the third ring mode can also grow.
+close to VDD, where the load's small-signal resistance is low. The gain
+therefore stays below the 2.6 at which the third ring mode can also grow.
 The gain and delay over tail current are given in the document
 "delay_cell characterisation", which ``make char`` generates.
 
@@ -217,17 +218,18 @@ signoff run printed them, are given in the following table.
 ==========  ==============  ===========  ===========
 Cell        Size (um)       Area (um2)   Wiring (fF)
 ==========  ==============  ===========  ===========
-delay_cell  28.28 x 23.40   661.75       34.87
+delay_cell  27.28 x 21.40   583.79       35.00
 xor2        3.02 x 5.90     17.909       2.443
 inv_buf     1.50 x 5.90     8.895        1.168
 ptap_ring   2.01 x 2.76     5.8374       0.632
 nwell_ring  2.99 x 3.74     11.183       0.912
 ==========  ==============  ===========  ===========
 
-Of the delay cell's wiring, OUTN carries 9.3 fF and OUTP 8.9 fF, mostly to
-VSS, VDD and TAIL. The 0.4 fF difference is about 0.2% of the output load.
-Each output line crosses the tail on Metal3, which gives 2.3 fF to 2.8 fF
-from each output to TAIL.
+Of the delay cell's wiring, OUTN carries 9.9 fF and OUTP 9.1 fF, mostly to
+TAIL, VDD and VSS. Each output line crosses the tail on Metal3 on its way to
+its capacitor, and the OUTN line runs further over it (3.5 fF to TAIL against
+2.8 fF). The 0.8 fF difference is about 0.5% of the output load, which
+skews the two edges of each cell by about that much of its delay.
 
 
 6. Other sizes

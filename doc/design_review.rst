@@ -97,7 +97,12 @@ its bench exists.
        with the third-mode pattern, besides the ramps at 0.1 V and 1.0 V.
      - Not built yet. Startup bench under ``unbuilt:bench:startup`` for
        ``npath_bpf:spec:startup`` and ``npath_bpf:spec:startup_time``, and
-       the seeded start over mismatch under ``unbuilt:make_mc``.
+       the seeded start over mismatch under ``unbuilt:make_mc``. The delay
+       cell as built has a gain of 1.62 to 1.93 from 60 uA to 400 uA at tt,
+       ss_hot and ff_cold (document "delay_cell characterisation", commit
+       fb5575a), under 2.6 at every swept current. The seeded start stays,
+       because mismatch moves the gain and the limit of 2.6 holds for a
+       stage with one pole only.
    * - R6
      - The first CI estimate of 100 CPU minutes left out the tuning
        searches, the rows at two Fo, the slower extracted netlists and the
