@@ -195,7 +195,7 @@ proc blotile::delay_cell {args} {
 
     # VSS rail and tail
     set vss [ptap_strip $left 0 $right $tap]
-    set y [expr {$tap + 400}]
+    set y [expr {$tap + [tap_gap]}]
     set tail [mos_fingers [snap_down [expr {$axis - $span(tail) / 2}]] $y \
         -type n -w $finger(wtail) -l [dict get $p ltail] -nf $nf]
     lassign [dict get $tail m1_y] ty1 ty2
@@ -249,7 +249,7 @@ proc blotile::delay_cell {args} {
 
     # VDD rail, the load sources rising to it
     lassign [dict get $load diff] - - - load_top
-    set ry1 [expr {$load_top + 400}]
+    set ry1 [expr {$load_top + [tap_gap]}]
     set vdd [ntap_strip $left $ry1 $right [expr {$ry1 + $tap}]]
     set k 0
     foreach column [dict get $load columns] {

@@ -8,6 +8,10 @@ namespace eval blotile {
     variable labels  {}
     variable cuts    {}
     variable origin  {0 0}
+
+    # Magic grows pSD this far (nm) past a p+ tap and stops it as far short
+    # of an n+ tap.
+    variable psd_growth 30
 }
 
 # ------------------------------------------------------------------------------
@@ -223,9 +227,7 @@ proc blotile::place {dx dy script} {
 # Box of the current placement in cell coordinates
 proc blotile::to_cell {box} {
     variable origin
-    lassign $origin dx dy
-    lassign $box x1 y1 x2 y2
-    return [list [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]]
+    return [shifted $box {*}$origin]
 }
 
 # Port dict of a cell procedure ({name {layer box}}) moved by dx dy
@@ -233,11 +235,20 @@ proc blotile::moved {ports dx dy} {
     set result {}
     dict for {name port} $ports {
         lassign $port layer box
-        lassign $box x1 y1 x2 y2
-        dict set result $name [list $layer [list [expr {$x1 + $dx}] [expr {$y1 + $dy}] \
-            [expr {$x2 + $dx}] [expr {$y2 + $dy}]]]
+        dict set result $name [list $layer [shifted $box $dx $dy]]
     }
     return $result
+}
+
+proc blotile::shifted {box dx dy} {
+    lassign $box x1 y1 x2 y2
+    return [list [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]]
+}
+
+# Box grown by d nm on every side
+proc blotile::grown {box d} {
+    lassign $box x1 y1 x2 y2
+    return [list [expr {$x1 - $d}] [expr {$y1 - $d}] [expr {$x2 + $d}] [expr {$y2 + $d}]]
 }
 
 # ------------------------------------------------------------------------------

@@ -22,36 +22,71 @@ proc blotile::mos_fingers {x0 y0 args} {
     set w  [nm [dict get $p w]]
     set l  [nm [dict get $p l]]
     set nf [dict get $p nf]
+    set cont [rn Cnt.a]
+    require mos_fingers {$l >= [rn Gat.a]} "L of [um $l] um is under Gat.a" Gat.a
+    require mos_fingers {$w >= $cont + 2 * [rn Cnt.c]} \
+        "finger W of [um $w] um leaves no room for a contact" Cnt.c
+    set pitch [expr {$cont + 2 * [rn Cnt.f] + $l}]
+    require mos_fingers {$pitch - ($cont + 2 * [column_widen]) >= [rn M1.b]} \
+        "Metal1 columns closer than M1.b" M1.b
+    return [mos_row $x0 $y0 $type $w $l c[string repeat gc $nf] 0]
+}
 
+# Half the growth of a contact column's Metal1 over its contacts, which
+# leaves room for a Via1
+proc blotile::column_widen {} {
+    set via [expr {[rn V1.a] + 2 * [rn V1.c]}]
+    return [expr {([snap_up [expr {max([rn Cnt.a], $via)}]] - [rn Cnt.a]) / 2}]
+}
+
+# Diffusion strip along x, lower left corner at x0 y0 (nm), drawn from a
+# sequence of c (contact column) and g (gate). Two gates side by side share
+# an uncontacted node gap nm long. Returns a dict with the keys of
+# mos_fingers.
+proc blotile::mos_row {x0 y0 type w l sequence gap} {
+    if {$type ni {n p}} {
+        error "blotile: mos_row: type must be n or p, not '$type'" {} {BLOTILE PARAM}
+    }
+    if {![regexp {^c(g+c)+$} $sequence]} {
+        error "blotile: mos_row: '$sequence' must run from contact to contact with gates between" \
+            {} {BLOTILE PARAM}
+    }
     set cont    [rn Cnt.a]
     set encl    [rn Cnt.c]
     set to_gate [rn Cnt.f]
-    require mos_fingers {$l >= [rn Gat.a]} "L of [um $l] um is under Gat.a" Gat.a
-    require mos_fingers {$w >= $cont + 2 * $encl} \
-        "finger W of [um $w] um leaves no room for a contact" Cnt.c
+    set diff  [dict get {n ndiff p pdiff} $type]
+    set gate  [dict get {n nfet p pfet} $type]
+    set dcont [dict get {n ndc p pdc} $type]
 
-    set diff  [expr {$type eq "n" ? "ndiff" : "pdiff"}]
-    set gate  [expr {$type eq "n" ? "nfet" : "pfet"}]
-    set dcont [expr {$type eq "n" ? "ndc" : "pdc"}]
-
-    # Metal1 columns are widened so that a Via1 fits with V1.c on each side.
-    set via     [expr {[rn V1.a] + 2 * [rn V1.c]}]
-    set m1width [snap_up [expr {max($cont, $via)}]]
-    set widen   [expr {($m1width - $cont) / 2}]
-    set pitch   [expr {$cont + 2 * $to_gate + $l}]
-    require mos_fingers {$pitch - $m1width >= [rn M1.b]} "Metal1 columns closer than M1.b" M1.b
-
-    set width [mos_span $nf $l]
-    set diffbox [rect $diff $x0 $y0 [expr {$x0 + $width}] [expr {$y0 + $w}]]
+    # positions along the strip
+    set x [expr {$x0 + $encl}]
+    set previous {}
+    set contacts {}
+    set gates {}
+    foreach item [split $sequence {}] {
+        if {$previous eq "g" && $item eq "g"} {
+            incr x $gap
+        } elseif {$previous ne ""} {
+            incr x $to_gate
+        }
+        if {$item eq "c"} {
+            lappend contacts $x
+            incr x $cont
+        } else {
+            lappend gates [list $x [expr {$x + $l}]]
+            incr x $l
+        }
+        set previous $item
+    }
+    set diffbox [rect $diff $x0 $y0 [expr {$x + $encl}] [expr {$y0 + $w}]]
 
     # contact columns
+    set widen [column_widen]
     lassign [cut_plan $dcont $x0 [expr {$y0 + $encl}] [expr {$x0 + $cont}] [expr {$y0 + $w - $encl}]] \
         - rows region
-    set cy1 [lindex $region 1]
-    set cy2 [lindex $region 3]
+    lassign $region - cy1 - cy2
     set columns {}
-    for {set k 0} {$k <= $nf} {incr k} {
-        set cx [expr {$x0 + $encl + $k * $pitch}]
+    foreach cx $contacts {
         cut_array $dcont $cx $cy1 1 $rows
         set m1 [m1_area [list [expr {$cx - $widen}] [expr {$cy1 - [rn M1.c1]}] \
             [expr {$cx + $cont + $widen}] [expr {$cy2 + [rn M1.c1]}]] y both]
@@ -60,13 +95,11 @@ proc blotile::mos_fingers {x0 y0 args} {
     }
 
     # gates
-    set gates {}
     set ext [rn Gat.c]
-    for {set k 0} {$k < $nf} {incr k} {
-        set gx [expr {$x0 + $encl + $cont + $to_gate + $k * $pitch}]
-        rect poly $gx [expr {$y0 - $ext}] [expr {$gx + $l}] [expr {$y0 + $w + $ext}]
-        rect $gate $gx $y0 [expr {$gx + $l}] [expr {$y0 + $w}]
-        lappend gates [list $gx [expr {$gx + $l}]]
+    foreach item $gates {
+        lassign $item gx1 gx2
+        rect poly $gx1 [expr {$y0 - $ext}] $gx2 [expr {$y0 + $w + $ext}]
+        rect $gate $gx1 $y0 $gx2 [expr {$y0 + $w}]
     }
 
     return [dict create columns $columns gates $gates cont_y [list $cy1 $cy2] \
@@ -238,6 +271,13 @@ proc blotile::mos_unit {args} {
 # ------------------------------------------------------------------------------
 # Taps
 # ------------------------------------------------------------------------------
+
+# Least space in nm from a tap to a gate of the other type: pSD.j from an
+# NFET gate to p+, pSD.i from a PFET gate to n+, each with Magic's pSD growth
+proc blotile::tap_gap {} {
+    variable psd_growth
+    return [snap_up [expr {max([rn pSD.j], [rn pSD.i]) + $psd_growth}]]
+}
 
 # Tap strip of type ptap (substrate) or nsd (NWell) with one row of contacts
 # along its long side and Metal1 over the contacts, box in nm. Returns the

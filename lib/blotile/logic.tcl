@@ -14,10 +14,7 @@ proc blotile::logic_plan {wn wp} {
     set cont [rn Cnt.a]
     set tap  [expr {$cont + 2 * [rn Cnt.c]}]
 
-    # Magic grows pSD 0.03 um past a p+ tap and stops it 0.03 um short of an
-    # n+ tap, so both taps keep that much more than pSD.j and pSD.i.
-    set bloat 30
-    set gap [snap_up [expr {max([rn pSD.j], [rn pSD.i]) + $bloat}]]
+    set gap [tap_gap]
 
     # contact tiers between the rows
     set lift   [expr {max([rn Gat.d] + [rn Cnt.d], [rn Cnt.e])}]
@@ -78,84 +75,6 @@ proc blotile::logic_rails {width plan} {
     set margin [rn NW.e]
     rect nwell -$margin $y1 [expr {$width + $margin}] $y2
     return [dict create VSS [list metal1 $vss] VDD [list metal1 $vdd]]
-}
-
-# ------------------------------------------------------------------------------
-# Diffusion rows
-# ------------------------------------------------------------------------------
-
-# Half the growth of a contact column's Metal1 over its contacts, which
-# leaves room for a Via1 as in mos_fingers
-proc blotile::column_widen {} {
-    set via [expr {[rn V1.a] + 2 * [rn V1.c]}]
-    return [expr {([snap_up [expr {max([rn Cnt.a], $via)}]] - [rn Cnt.a]) / 2}]
-}
-
-# Diffusion strip along x, lower left corner at x0 y0 (nm), drawn from a
-# sequence of c (contact column) and g (gate). Two gates side by side share
-# an uncontacted node gap nm long. Returns a dict with the keys of
-# mos_fingers.
-proc blotile::mos_row {x0 y0 type w l sequence gap} {
-    if {$type ni {n p}} {
-        error "blotile: mos_row: type must be n or p, not '$type'" {} {BLOTILE PARAM}
-    }
-    if {![regexp {^c(g+c)+$} $sequence]} {
-        error "blotile: mos_row: '$sequence' must run from contact to contact with gates between" \
-            {} {BLOTILE PARAM}
-    }
-    set cont    [rn Cnt.a]
-    set encl    [rn Cnt.c]
-    set to_gate [rn Cnt.f]
-    set diff  [dict get {n ndiff p pdiff} $type]
-    set gate  [dict get {n nfet p pfet} $type]
-    set dcont [dict get {n ndc p pdc} $type]
-
-    # positions along the strip
-    set x [expr {$x0 + $encl}]
-    set previous {}
-    set contacts {}
-    set gates {}
-    foreach item [split $sequence {}] {
-        if {$previous eq "g" && $item eq "g"} {
-            incr x $gap
-        } elseif {$previous ne ""} {
-            incr x $to_gate
-        }
-        if {$item eq "c"} {
-            lappend contacts $x
-            incr x $cont
-        } else {
-            lappend gates [list $x [expr {$x + $l}]]
-            incr x $l
-        }
-        set previous $item
-    }
-    set diffbox [rect $diff $x0 $y0 [expr {$x + $encl}] [expr {$y0 + $w}]]
-
-    # contact columns
-    set widen [column_widen]
-    lassign [cut_plan $dcont $x0 [expr {$y0 + $encl}] [expr {$x0 + $cont}] [expr {$y0 + $w - $encl}]] \
-        - rows region
-    lassign $region - cy1 - cy2
-    set columns {}
-    foreach cx $contacts {
-        cut_array $dcont $cx $cy1 1 $rows
-        set m1 [m1_area [list [expr {$cx - $widen}] [expr {$cy1 - [rn M1.c1]}] \
-            [expr {$cx + $cont + $widen}] [expr {$cy2 + [rn M1.c1]}]] y both]
-        rect metal1 {*}$m1
-        lappend columns [list [lindex $m1 0] [lindex $m1 2]]
-    }
-
-    # gates
-    set ext [rn Gat.c]
-    foreach item $gates {
-        lassign $item gx1 gx2
-        rect poly $gx1 [expr {$y0 - $ext}] $gx2 [expr {$y0 + $w + $ext}]
-        rect $gate $gx1 $y0 $gx2 [expr {$y0 + $w}]
-    }
-
-    return [dict create columns $columns gates $gates cont_y [list $cy1 $cy2] \
-        m1_y [list [lindex $m1 1] [lindex $m1 3]] diff $diffbox rows $rows]
 }
 
 # ------------------------------------------------------------------------------

@@ -9,15 +9,8 @@
 # Sides of a band of the given width whose inner edge lies space outside
 # box (nm): bottom and top over the whole length, left and right between.
 proc blotile::ring_sides {box space width} {
-    lassign $box x1 y1 x2 y2
-    set ix1 [expr {$x1 - $space}]
-    set iy1 [expr {$y1 - $space}]
-    set ix2 [expr {$x2 + $space}]
-    set iy2 [expr {$y2 + $space}]
-    set ox1 [expr {$ix1 - $width}]
-    set oy1 [expr {$iy1 - $width}]
-    set ox2 [expr {$ix2 + $width}]
-    set oy2 [expr {$iy2 + $width}]
+    lassign [grown $box $space] ix1 iy1 ix2 iy2
+    lassign [grown $box [expr {$space + $width}]] ox1 oy1 ox2 oy2
     return [list \
         [list $ox1 $oy1 $ox2 $iy1] \
         [list $ox1 $iy2 $ox2 $oy2] \
@@ -82,13 +75,9 @@ proc blotile::ptap_ring {box args} {
     require ptap_ring {$width >= [rn Cnt.a] + 2 * [rn Cnt.c]} \
         "width of [um $width] um leaves no room for a contact" Cnt.c
 
-    set sides [ring_sides $box $space $width]
-    set metal [tap_ring ptap $sides]
-    lassign $box x1 y1 x2 y2
-    set reach [expr {$space + $width}]
-    return [dict create metal1 $metal \
-        inner [list [expr {$x1 - $space}] [expr {$y1 - $space}] [expr {$x2 + $space}] [expr {$y2 + $space}]] \
-        outer [list [expr {$x1 - $reach}] [expr {$y1 - $reach}] [expr {$x2 + $reach}] [expr {$y2 + $reach}]]]
+    set metal [tap_ring ptap [ring_sides $box $space $width]]
+    return [dict create metal1 $metal inner [grown $box $space] \
+        outer [grown $box [expr {$space + $width}]]]
 }
 
 # NWell ring with its n+ tap around box (nm), the space taken from box to the
@@ -117,10 +106,8 @@ proc blotile::nwell_ring {box args} {
         require nwell_ring {$space + $band >= [rn nmosi.b]} \
             "nBuLay reaches only [um [expr {$space + $band}]] um past the box, under nmosi.b" nmosi.b
     }
-    lassign $box x1 y1 x2 y2
-    set reach [expr {$space + $band}]
-    set inner [list [expr {$x1 - $space}] [expr {$y1 - $space}] [expr {$x2 + $space}] [expr {$y2 + $space}]]
-    set outer [list [expr {$x1 - $reach}] [expr {$y1 - $reach}] [expr {$x2 + $reach}] [expr {$y2 + $reach}]]
+    set inner [grown $box $space]
+    set outer [grown $box [expr {$space + $band}]]
     if {$fill eq "nwell"} {
         rect nwell {*}$outer
     } else {
@@ -153,10 +140,13 @@ proc blotile::encloses {boxes box} {
             }
         }
     }
-    lassign $box bx1 by1 bx2 by2
-    if {$bx2 <= $bx1 || $by2 <= $by1} {
-        error "blotile: encloses: empty box $box" {} {BLOTILE PARAM}
+    foreach item [concat $boxes [list $box]] {
+        lassign $item x1 y1 x2 y2
+        if {$x2 <= $x1 || $y2 <= $y1} {
+            error "blotile: encloses: empty box $item" {} {BLOTILE PARAM}
+        }
     }
+    lassign $box bx1 by1 bx2 by2
     set xs [list $bx1 $bx2]
     set ys [list $by1 $by2]
     foreach item $boxes {

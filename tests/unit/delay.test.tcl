@@ -54,11 +54,9 @@ fails  delay_read_missing {delay_read $delay_report_file sf} {NONE} {*no table f
 # Ring frequency tables of two corners over three currents
 proc delay_range_case {fast slow} {
     set results {}
-    foreach current {80 100 300} f $fast {
-        dict set results fast $current f_ring_mhz $f
-    }
-    foreach current {80 100 300} f $slow {
-        dict set results slow $current f_ring_mhz $f
+    foreach current {80 100 300} f1 $fast f2 $slow {
+        dict set results fast $current f_ring_mhz $f1
+        dict set results slow $current f_ring_mhz $f2
     }
     return $results
 }

@@ -90,3 +90,14 @@ check  delay_wells      {
     }
     lsort -unique $inside
 } {0 1}
+
+# The tap gap is pSD.j with Magic's 30 nm of pSD growth, and the delay cell
+# keeps it between its rails and its gates.
+check  tap_gap_value    {blotile::tap_gap} 330
+check  delay_tap_gap    {
+    blotile::delay_cell
+    lassign [lindex [blotile::layer_boxes ptap] 0] - - - rail
+    set gates [concat [blotile::layer_boxes nfet] [blotile::layer_boxes pfet]]
+    set low [tcl::mathfunc::min {*}[lmap box $gates {lindex $box 1}]]
+    expr {$low - $rail >= [blotile::tap_gap]}
+} 1

@@ -70,6 +70,7 @@ check  encloses_corner_gap {
 fails  encloses_garbled {blotile::encloses {{0 0 10}} {0 0 5 5}}           {BLOTILE PARAM} {*not a box*}
 fails  encloses_word    {blotile::encloses {{0 0 10 x}} {0 0 5 5}}         {BLOTILE PARAM} {*not a coordinate*}
 fails  encloses_empty   {blotile::encloses {} {0 0 0 5}}                   {BLOTILE PARAM} {*empty box*}
+fails  encloses_inverted {blotile::encloses {{10 0 0 10}} {0 0 5 5}}       {BLOTILE PARAM} {*empty box*}
 check  encloses_nothing {blotile::encloses {} {0 0 5 5}} 0
 
 # ------------------------------------------------------------------------------
@@ -93,6 +94,7 @@ check  place_restores_on_error {
 } {{metal1 0 0 200 200}}
 fails  place_offgrid    {blotile::place 3 0 {}}                            {BLOTILE GRID} *grid*
 check  moved_ports      {blotile::moved {A {metal1 {0 0 10 10}}} 5 -5}      {A {metal1 {5 -5 15 5}}}
+check  grown_box        {blotile::grown {0 0 10 20} 5}                     {-5 -5 15 25}
 check  bbox_layers      {
     blotile::rect metal1 0 0 200 200
     blotile::rect metal2 -100 50 100 400
