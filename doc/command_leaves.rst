@@ -8,7 +8,7 @@ buffer inverter ``inv_buf``, and the two guard rings ``ptap_ring`` and
 ``nwell_ring``. Each is drawn by one procedure of the blotile package and
 passes the kit's DRC, LVS with sizes and extraction in ``signoff run``. The
 areas and wiring capacitances below come from the signoff run of commit
-fb5575a.
+60e846a.
 
 
 1. delay_cell

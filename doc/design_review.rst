@@ -100,7 +100,7 @@ its bench exists.
        the seeded start over mismatch under ``unbuilt:make_mc``. The delay
        cell as built has a gain of 1.62 to 1.93 from 60 uA to 400 uA at tt,
        ss_hot and ff_cold (document "delay_cell characterisation", commit
-       fb5575a), under 2.6 at every swept current. The seeded start stays,
+       60e846a), under 2.6 at every swept current. The seeded start stays,
        because mismatch moves the gain and the limit of 2.6 holds for a
        stage with one pole only.
    * - R6

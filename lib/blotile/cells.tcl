@@ -199,19 +199,12 @@ proc blotile::delay_cell {args} {
     set tail [mos_fingers [snap_down [expr {$axis - $span(tail) / 2}]] $y \
         -type n -w $finger(wtail) -l [dict get $p ltail] -nf $nf]
     lassign [dict get $tail m1_y] ty1 ty2
-    set k 0
     set tail_drain [mos_strap $tail odd [expr {($ty1 + $ty2) / 2}] $ty2]
-    foreach column [dict get $tail columns] {
-        if {$k % 2 == 0} {
-            rect metal1 [lindex $column 0] [lindex $vss 3] [lindex $column 1] $ty1
-        }
-        incr k
-    }
+    mos_tie $tail even [lindex $vss 3]
     set vbn [gate_bar $tail top]
     set vbn [rect metal1 $left [lindex $vbn 1] $right [lindex $vbn 3]]
 
     # Pair, gates INP on the left half and INN on the right half
-    lassign [dict get $tail diff] - - - top
     set y [expr {[lindex $vbn 3] + $clear + 450}]
     set pair [mos_fingers [snap_down [expr {$axis - $span(pair) / 2}]] $y \
         -type n -w $finger(wpair) -l $lpair -nf [expr {2 * $nf}]]
@@ -251,13 +244,7 @@ proc blotile::delay_cell {args} {
     lassign [dict get $load diff] - - - load_top
     set ry1 [expr {$load_top + [tap_gap]}]
     set vdd [ntap_strip $left $ry1 $right [expr {$ry1 + $tap}]]
-    set k 0
-    foreach column [dict get $load columns] {
-        if {$k % 2 == 0} {
-            rect metal1 [lindex $column 0] $ly2 [lindex $column 1] [lindex $vdd 1]
-        }
-        incr k
-    }
+    mos_tie $load even [lindex $vdd 1]
     set cell_top [expr {$ry1 + $tap + [rn NW.e]}]
     rect nwell [expr {$left - [rn NW.e]}] $well [expr {$right + [rn NW.e]}] $cell_top
 

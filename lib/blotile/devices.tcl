@@ -112,12 +112,11 @@ proc blotile::mos_span {nf l} {
     return [expr {2 * [rn Cnt.c] + $nf * ($cont + 2 * [rn Cnt.f] + $l) + $cont}]
 }
 
-# Metal2 strap from y1 to y2 (nm) over the odd or even diffusion columns of
-# the fingers first..last of a mos_fingers dict, with a Via1 on each of those
-# columns. Returns the strap.
-proc blotile::mos_strap {fingers parity y1 y2 {first 0} {last end}} {
+# Metal1 columns of a mos_fingers dict that are odd or even among those of
+# the fingers first..last
+proc blotile::mos_columns {fingers parity {first 0} {last end}} {
     if {$parity ni {odd even}} {
-        error "blotile: mos_strap: parity must be odd or even, not '$parity'" {} {BLOTILE PARAM}
+        error "blotile: mos_columns: parity must be odd or even, not '$parity'" {} {BLOTILE PARAM}
     }
     set columns [dict get $fingers columns]
     set nf [expr {[llength $columns] - 1}]
@@ -125,7 +124,7 @@ proc blotile::mos_strap {fingers parity y1 y2 {first 0} {last end}} {
         set last [expr {$nf - 1}]
     }
     if {!($first >= 0 && $last < $nf && $first <= $last)} {
-        error "blotile: mos_strap: no fingers $first..$last among $nf" {} {BLOTILE PARAM}
+        error "blotile: mos_columns: no fingers $first..$last among $nf" {} {BLOTILE PARAM}
     }
     set chosen {}
     for {set k $first} {$k <= $last + 1} {incr k} {
@@ -133,6 +132,14 @@ proc blotile::mos_strap {fingers parity y1 y2 {first 0} {last end}} {
             lappend chosen [lindex $columns $k]
         }
     }
+    return $chosen
+}
+
+# Metal2 strap from y1 to y2 (nm) over the odd or even diffusion columns of
+# the fingers first..last of a mos_fingers dict, with a Via1 on each of those
+# columns. Returns the strap.
+proc blotile::mos_strap {fingers parity y1 y2 {first 0} {last end}} {
+    set chosen [mos_columns $fingers $parity $first $last]
     lassign [dict get $fingers m1_y] my1 my2
     set strap [rect metal2 [expr {[lindex $chosen 0 0] - [rn M2.c1]}] $y1 \
         [expr {[lindex $chosen end 1] + [rn M2.c1]}] $y2]
@@ -140,6 +147,20 @@ proc blotile::mos_strap {fingers parity y1 y2 {first 0} {last end}} {
         via1_cross [list [lindex $column 0] $my1 [lindex $column 1] $my2] $strap
     }
     return $strap
+}
+
+# Metal1 of the odd or even columns of a mos_fingers dict carried on to a
+# rail edge at y (nm), below or above the columns
+proc blotile::mos_tie {fingers parity y} {
+    lassign [dict get $fingers m1_y] my1 my2
+    foreach column [mos_columns $fingers $parity] {
+        lassign $column x1 x2
+        if {$y < $my1} {
+            rect metal1 $x1 $y $x2 $my1
+        } else {
+            rect metal1 $x1 $my2 $x2 $y
+        }
+    }
 }
 
 # Vias of level (1 to 4) in the overlap of two metal boxes (nm), inset so

@@ -23,6 +23,18 @@ check  strap_even_range {
 } 2
 fails  strap_parity     {blotile::mos_strap [blotile::mos_fingers 0 0 -nf 2] both 0 500} {BLOTILE PARAM} *parity*
 fails  strap_range      {blotile::mos_strap [blotile::mos_fingers 0 0 -nf 2] odd 0 500 1 2} {BLOTILE PARAM} {*no fingers*}
+check  tie_down         {
+    set fingers [blotile::mos_fingers 0 1000 -w 2.0 -nf 2]
+    blotile::use_backend record
+    blotile::mos_tie $fingers even 300
+    lmap shape [blotile::shapes metal1] {lindex $shape 2}
+} {300 300}
+check  tie_up           {
+    set fingers [blotile::mos_fingers 0 0 -w 2.0 -nf 2]
+    blotile::use_backend record
+    blotile::mos_tie $fingers odd 3000
+    lmap shape [blotile::shapes metal1] {lindex $shape 4}
+} 3000
 
 check  bar_below        {
     set fingers [blotile::mos_fingers 0 0 -w 1.0 -nf 2]
