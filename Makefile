@@ -7,7 +7,8 @@ $(error PDK_ROOT is not set; it must hold ihp-sg13g2)
 endif
 export PDK := ihp-sg13g2
 
-CELLS   := sw_nmos cmim_unit rppd_unit ptap_ring nwell_ring delay_cell xor2 inv_buf
+CELLS   := sw_nmos cmim_unit rppd_unit ptap_ring nwell_ring delay_cell xor2 inv_buf \
+           switch_bank cap_array res_array filter_core
 LIBRARY := $(wildcard lib/blotile/*.tcl)
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 GDS     := $(CELLS:%=build/%.gds)
@@ -70,3 +71,4 @@ clean:
 char: all
 	tclsh char/leaf.tcl
 	tclsh char/delay.tcl
+	tclsh char/filter_core.tcl

@@ -8,9 +8,10 @@ connects one cap_cmim capacitor to the common node, and the eight
 non-overlapping phases come from a ring VCO of eight differential cells and
 eight XOR gates, with replica bias on the PMOS loads. This document tracks the
 findings against the plan and gives, for each, the fix and the test or run
-that must cover it. At this stage only the blotile library and the leaf
-layouts ``sw_nmos``, ``cmim_unit`` and ``rppd_unit`` exist. The covering
-tests and runs below are therefore on the pending list under the keys given.
+that must cover it. At this stage the blotile library, the filter core with
+its arrays, and the leaf cells of the command circuit are drawn. Most
+covering tests and runs below are therefore on the pending list under the
+keys given.
 
 
 1. Findings on the plan
@@ -40,8 +41,13 @@ its bench exists.
        ss_hot). The sizing script takes Ron at ss_hot and the whole of Cx.
        Loss and rejection are read at the fitted centre, and the
        centre_offset row bounds the centre against the clock.
-     - Not built yet. Sizing-script test under ``unbuilt:sizing_script`` and
-       tones bench under ``unbuilt:bench:tones``, for
+     - The extracted ``filter_core`` gives Cx of 387.6 fF at tt, 186.0 fF
+       of it through the switch gates (filter_core characterisation, section
+       4). With the 100 fF port load that is 3.5 times the plan's 140 fF, so
+       the R*Cx pole lies near 650 MHz, and Cx stands pending under
+       ``unbuilt:filter_core:cx``. Sizing-script test under
+       ``unbuilt:sizing_script`` and tones bench under
+       ``unbuilt:bench:tones``, for
        ``npath_bpf:spec:insertion_loss_300``, ``_400``, ``_500``,
        ``npath_bpf:spec:rejection_300``, ``_400``, ``_500`` and
        ``npath_bpf:spec:centre_offset``.

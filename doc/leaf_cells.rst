@@ -18,8 +18,10 @@ W = 45 um. Every gate is tied to a contacted poly bar at both ends, and the
 two Metal1 gate bars are joined by Metal1 rails at the sides. The 21
 diffusion columns alternate between source and drain and leave on two Metal2
 straps. The outer columns are sources, so the drain has 10 columns against
-11 and the less junction capacitance. The drain is therefore meant for the
-common node X. A p+ tap strip below the lower gate bar ties the body.
+11 and the less junction capacitance. ``switch_bank`` ties the sources to
+the common node X all the same, because its X strap and path pins then stack
+up without crossing, at a cost of about 6 fF at X. A p+ tap strip below the
+lower gate bar ties the body.
 
 The ports are listed in the following table.
 
@@ -116,8 +118,8 @@ substrate.
 
 The extracted rppd netlist holds the resistor body as a separate node with
 1.63 fF to SUB and 0.13 fF to each head. The rppd model carries its own body
-capacitance, so this extra node counts about 1.6 fF twice. The error is about
-1% of the 140 fF allowed at node X and is left as it is.
+capacitance, so this extra node counts about 1.6 fF twice. The error is
+under 1% of the capacitance at node X and is left as it is.
 
 
 5. Corner figures

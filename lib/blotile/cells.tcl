@@ -9,7 +9,7 @@
 # Multi-finger NMOS switch. Gates are strapped by a contacted poly bar at
 # each end, and the two Metal1 gate bars are joined by side rails. Drain and
 # source leave on Metal2 straps, the drain on the upper one. Returns the port
-# boxes as a dict of name {layer box}.
+# boxes as a dict of name {layer box}, with the left gate rail as GL.
 proc blotile::sw_nmos {args} {
     set p [params sw_nmos {w 45.0 l 0.13 nf 20} $args]
     set nf    [dict get $p nf]
@@ -34,7 +34,7 @@ proc blotile::sw_nmos {args} {
         lappend bars [rect metal1 $left $y1 $right $y2]
     }
     lassign $bars top bottom
-    rect metal1 $left [lindex $bottom 1] [expr {$left + $rail}] [lindex $top 3]
+    set rail_left [rect metal1 $left [lindex $bottom 1] [expr {$left + $rail}] [lindex $top 3]]
     rect metal1 [expr {$right - $rail}] [lindex $bottom 1] $right [lindex $top 3]
 
     # drain and source straps, each holding a Via1 with its Metal1 end cap
@@ -61,12 +61,34 @@ proc blotile::sw_nmos {args} {
     set tap [ptap_strip $left $ty1 $right $ty2]
 
     return [dict create D [list metal2 $upper] S [list metal2 $lower] \
-        G [list metal1 $top] B [list metal1 $tap]]
+        G [list metal1 $top] B [list metal1 $tap] GL [list metal1 $rail_left]]
 }
 
 # ------------------------------------------------------------------------------
 # cmim_unit
 # ------------------------------------------------------------------------------
+
+# cap_cmim of w x l with its lower left corner at the origin: MIM, Metal5
+# bottom plate, TopVia1 contact and TopMetal1 top plate over the whole MIM.
+# Returns the MIM box.
+proc blotile::cmim_plate {w l} {
+    require cmim_plate {min($w, $l) >= [rn MIM.a]} "side of [um [expr {min($w, $l)}]] um under MIM.a" MIM.a
+    set area [expr {($w / 1000.0) * ($l / 1000.0)}]
+    require cmim_plate {$area >= [rule MIM.f]} "area of $area um2 under MIM.f" MIM.f
+    require cmim_plate {$area <= [rule MIM.g]} "area of $area um2 over MIM.g" MIM.g
+
+    set m5 [rn MIM.c]
+    set mim [rect mimcap 0 0 $w $l]
+    rect metal5 -$m5 -$m5 [expr {$w + $m5}] [expr {$l + $m5}]
+
+    # TopVia1 cuts keep TV1.d inside the TopMetal1 plate, which is the MIM itself.
+    set inset [expr {[rn TV1.d] - [rn MIM.d]}]
+    require cmim_plate {$w - 2 * $inset >= [rn MIM.a] && $l - 2 * $inset >= [rn MIM.a]} \
+        "no room for the top-plate contact" MIM.d
+    rect mimcc $inset $inset [expr {$w - $inset}] [expr {$l - $inset}]
+    rect metal6 0 0 $w $l
+    return $mim
+}
 
 # cap_cmim of w x l with a TopMetal1 strap to the right for the top plate
 # and a Metal5 strap to the left for the bottom plate
@@ -75,23 +97,10 @@ proc blotile::cmim_unit {args} {
     set w     [nm [dict get $p w]]
     set l     [nm [dict get $p l]]
     set strap [nm [dict get $p strap]]
-    set area  [expr {($w / 1000.0) * ($l / 1000.0)}]
-    require cmim_unit {min($w, $l) >= [rn MIM.a]} "side of [um [expr {min($w, $l)}]] um under MIM.a" MIM.a
-    require cmim_unit {$area >= [rule MIM.f]} "area of $area um2 under MIM.f" MIM.f
-    require cmim_unit {$area <= [rule MIM.g]} "area of $area um2 over MIM.g" MIM.g
     require cmim_unit {$strap >= [rn TM1.a]} "strap of [um $strap] um under TM1.a" TM1.a
+    cmim_plate $w $l
 
-    set m5  [rn MIM.c]
-    set mim [rect mimcap 0 0 $w $l]
-    set plate [rect metal5 -$m5 -$m5 [expr {$w + $m5}] [expr {$l + $m5}]]
-
-    # TopVia1 cuts keep TV1.d inside the TopMetal1 plate, which is the MIM itself.
-    set inset [expr {[rn TV1.d] - [rn MIM.d]}]
-    require cmim_unit {$w - 2 * $inset >= [rn MIM.a] && $l - 2 * $inset >= [rn MIM.a]} \
-        "no room for the top-plate contact" MIM.d
-    rect mimcc $inset $inset [expr {$w - $inset}] [expr {$l - $inset}]
-    rect metal6 0 0 $w $l
-
+    set m5 [rn MIM.c]
     set y1 [snap_down [expr {($l - $strap) / 2}]]
     set y2 [expr {$y1 + $strap}]
     set top    [rect metal6 $w $y1 [expr {$w + $m5 + 4 * [rn MIM.e]}] $y2]

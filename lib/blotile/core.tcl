@@ -126,10 +126,38 @@ proc blotile::clear {} {
     variable labels
     variable gds_extra
     variable origin
+    variable routes
     set origin {0 0}
     set shapes {}
     set labels {}
     set gds_extra {}
+    set routes [dict create]
+}
+
+# Runs script on the record back end, from the origin and on an empty
+# record, and then restores all as it was. Returns the script's result and
+# the bounding box of what it drew, so a placement can be planned first.
+proc blotile::dry_run {script} {
+    variable backend
+    set names {backend shapes labels gds_extra origin routes}
+    foreach name $names {
+        variable $name
+        set saved($name) [set $name]
+    }
+    set backend record
+    clear
+    catch {uplevel 1 $script} result options
+    set box {}
+    if {[llength $shapes] > 0} {
+        set box [bbox]
+    }
+    foreach name $names {
+        set $name $saved($name)
+    }
+    if {[dict get $options -code] == 1} {
+        return -options $options $result
+    }
+    return [list $result $box]
 }
 
 proc blotile::shapes {{layer *}} {
@@ -159,6 +187,33 @@ proc blotile::bbox {{layer *}} {
         set y2 [expr {max($y2, $b2)}]
     }
     return [list $x1 $y1 $x2 $y2]
+}
+
+# Number of shapes drawn so far, for bbox_since
+proc blotile::mark {} {
+    variable shapes
+    return [llength $shapes]
+}
+
+# Bounding box of the shapes drawn since mark, in the coordinates of the
+# current placement
+proc blotile::bbox_since {mark} {
+    variable shapes
+    variable origin
+    set found [lrange $shapes $mark end]
+    if {[llength $found] == 0} {
+        error "blotile: bbox_since: nothing drawn since shape $mark" {} {BLOTILE GEOMETRY}
+    }
+    lassign [lindex $found 0] - x1 y1 x2 y2
+    foreach shape $found {
+        lassign $shape - a1 b1 a2 b2
+        set x1 [expr {min($x1, $a1)}]
+        set y1 [expr {min($y1, $b1)}]
+        set x2 [expr {max($x2, $a2)}]
+        set y2 [expr {max($y2, $b2)}]
+    }
+    lassign $origin dx dy
+    return [shifted [list $x1 $y1 $x2 $y2] [expr {-$dx}] [expr {-$dy}]]
 }
 
 proc blotile::labels {} {

@@ -9,6 +9,7 @@ package ifneeded blotile 0.1 [list apply {{dir} {
     source [file join $dir rings.tcl]
     source [file join $dir cells.tcl]
     source [file join $dir logic.tcl]
+    source [file join $dir arrays.tcl]
     source [file join $dir gds.tcl]
     package provide blotile 0.1
 }} $dir]

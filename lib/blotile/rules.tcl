@@ -55,6 +55,7 @@ namespace eval blotile {
     dict set rules M1.c1       0.05
     dict set rules M1.d        0.09
     dict set rules M1.e        0.22
+    dict set rules M2.b        0.21
     dict set rules M2.e        0.24
     dict set rules V1.a        0.19
     dict set rules V1.b        0.22
@@ -65,6 +66,7 @@ namespace eval blotile {
     dict set rules Mn.a        0.20
     dict set rules Mn.b        0.21
     dict set rules Mn.d        0.144
+    dict set rules Mn.f        0.60
     dict set rules Vn.a        0.19
     dict set rules Vn.b        0.22
     dict set rules Vn.c        0.005

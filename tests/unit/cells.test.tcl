@@ -55,7 +55,7 @@ check  sw_column_height {
     blotile::sw_nmos
     lsort -unique [lmap shape [blotile::shapes ndc] {expr {[lindex $shape 4] - [lindex $shape 2]}}]
 } [expr {6 * 160 + 5 * 180}]
-check  sw_ports         {lsort [dict keys [blotile::sw_nmos]]} {B D G S}
+check  sw_ports         {lsort [dict keys [blotile::sw_nmos]]} {B D G GL S}
 check  sw_straps        {
     set ports [blotile::sw_nmos]
     expr {[lindex [dict get $ports D] 1 1] > [lindex [dict get $ports S] 1 3]}

@@ -1,0 +1,394 @@
+# ==============================================================================
+# filter_core.tcl   filter-core resistance, capacitances and area into doc/
+# ==============================================================================
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+
+# Table, paragraph and corner helpers
+source [file join $root char delay.tcl]
+
+set core_corners {tt ss_hot ff_cold}
+set core_paths   {c0_pf c1_pf c2_pf c3_pf c4_pf c5_pf c6_pf c7_pf}
+set core_figures [list r_ohm cx_ff cxg_ff {*}$core_paths c_mean_pf c_spread_pct]
+set core_number  {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+
+# Node X of the plan: at most 140 fF with the 100 fF port load
+set core_port_load_ff 100.0
+set core_cx_limit_ff  140.0
+set core_spread_aim   0.5
+
+# signoff sim prints five significant digits, so the mean and spread of the
+# printed path figures can differ from the deck's by this much.
+set core_mean_tolerance   1e-4
+set core_spread_tolerance 0.01
+
+# ------------------------------------------------------------------------------
+# Reading signoff output
+# ------------------------------------------------------------------------------
+
+# Reads "core CORNER: name=value, ..." from signoff sim and returns a dict of
+# the figures. Anything missing or unreadable is an error.
+proc core_parse {corner text figures} {
+    global core_number
+    set found {}
+    set runs 0
+    foreach line [split $text \n] {
+        if {![regexp {^core (\S+): (.*)$} $line - name list] || $name ne $corner} {
+            continue
+        }
+        incr runs
+        foreach pair [split $list ,] {
+            if {![regexp {^\s*(\w+)=(\S+)\s*$} $pair - figure value]
+                    || ![regexp $core_number $value]} {
+                error "core: unreadable figure '[string trim $pair]' at $corner"
+            }
+            dict set found $figure $value
+        }
+    }
+    if {$runs == 0} {
+        error "core: no run at $corner"
+    }
+    if {$runs > 1} {
+        error "core: $runs runs at $corner"
+    }
+    foreach figure $figures {
+        if {![dict exists $found $figure]} {
+            error "core: no $figure at $corner"
+        }
+    }
+    return $found
+}
+
+# Mean and spread in percent of the mean, greatest less least
+proc core_spread {values} {
+    global core_number
+    if {[llength $values] == 0} {
+        error "core: no path capacitance"
+    }
+    foreach value $values {
+        if {![regexp $core_number $value] || $value <= 0} {
+            error "core: unreadable path capacitance '$value'"
+        }
+    }
+    set sorted [lsort -real $values]
+    set mean [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
+    set spread [expr {([lindex $sorted end] - [lindex $sorted 0]) / $mean * 100}]
+    return [list $mean $spread]
+}
+
+# The deck's mean and spread against those of its eight path figures
+proc core_check_paths {corner figures} {
+    global core_paths core_mean_tolerance core_spread_tolerance
+    set values {}
+    foreach path $core_paths {
+        lappend values [dict get $figures $path]
+    }
+    lassign [core_spread $values] mean spread
+    set printed [dict get $figures c_mean_pf]
+    if {abs($printed / $mean - 1) > $core_mean_tolerance} {
+        error "core: c_mean_pf=$printed at $corner, but the paths give [format %.5g $mean]"
+    }
+    set printed [dict get $figures c_spread_pct]
+    if {abs($printed - $spread) > $core_spread_tolerance} {
+        error "core: c_spread_pct=$printed at $corner, but the paths give [format %.4g $spread]"
+    }
+}
+
+# filter_core.area_um2 from the report.json of signoff run --only lvs. The
+# LVS item of filter_core must have passed.
+proc core_area {text} {
+    global core_number
+    set start [string first {"lvs":} $text]
+    if {$start < 0} {
+        error "core: the report has no LVS check"
+    }
+    if {![regexp -start $start {"name":\s*"filter_core",\s*"status":\s*"(\w+)"} $text - status]} {
+        error "core: the report has no LVS item for filter_core"
+    }
+    if {$status ne "pass"} {
+        error "core: LVS of filter_core did not pass ($status)"
+    }
+    if {![regexp {"filter_core\.area_um2":\s*([^\s,\{\}]+)\s*[,\}]} $text - value]
+            || ![regexp $core_number $value]} {
+        error "core: the report has no readable filter_core.area_um2"
+    }
+    return $value
+}
+
+# ------------------------------------------------------------------------------
+# Limits
+# ------------------------------------------------------------------------------
+
+proc core_cx_meets {cx_ff} {
+    global core_number core_port_load_ff core_cx_limit_ff
+    if {![regexp $core_number $cx_ff]} {
+        error "core: unreadable Cx '$cx_ff'"
+    }
+    expr {$cx_ff + $core_port_load_ff <= $core_cx_limit_ff}
+}
+
+proc core_spread_meets {spread} {
+    global core_number core_spread_aim
+    if {![regexp $core_number $spread]} {
+        error "core: unreadable spread '$spread'"
+    }
+    expr {$spread < $core_spread_aim}
+}
+
+# Corners at which a test fails, in words
+proc core_failing {results corners figure test} {
+    set failing {}
+    foreach corner $corners {
+        if {![$test [dict get $results $corner $figure]]} {
+            lappend failing $corner
+        }
+    }
+    return $failing
+}
+
+# ------------------------------------------------------------------------------
+# Report
+# ------------------------------------------------------------------------------
+
+proc core_report {results conditions corners commit netlist area commands} {
+    global core_paths core_port_load_ff core_cx_limit_ff core_spread_aim
+    set title "filter_core characterisation"
+    set rule [string repeat = [string length $title]]
+    set lines [list \
+        ".. Generated by char/filter_core.tcl (make char); edit the generator, not this file." \
+        "" $rule $title $rule ""]
+    lappend lines {*}[delay_paragraph "``filter_core`` is the signal path of\
+        ``npath_bpf``. The series resistor ``res_array``, two rppd units of 4 um\
+        by 3.6 um, runs from VIN to VOUT, the common node X of the eight paths.\
+        Each switch of ``switch_bank`` (sg13_lv_nmos, 45 um by 0.13 um in 20\
+        fingers) joins X to one path of ``cap_array``, which holds two cap_cmim\
+        of 60 um by 75 um for each path. The figures below come from signoff sim\
+        of bench ``core`` on the $netlist of commit $commit, one run per corner."]
+
+    # Layout
+    lappend lines "" {*}[delay_heading "1. Layout" =]
+    lappend lines {*}[delay_paragraph "The capacitor array is placed on top. Its\
+        sixteen halves form a 4 x 4 core, and the two halves of each path sit\
+        point-symmetrically about the centre of the core, so all eight paths\
+        share one centroid. A ring of four dummy MIM strips, 4 um wide and 2 um\
+        from the core, surrounds it, and the strips' plates are tied to VSS.\
+        Each half leaves its TopMetal1 plate on a stub into one of two channels,\
+        which carry eight TopMetal1 tracks each, and dives to Metal4 under the\
+        bottom strip. The bottom plates and the ring share one Metal5 VSS frame."]
+    lappend lines {*}[delay_paragraph "Under the array, eight TopMetal1 collectors\
+        join the two pins of each path to its switch. Every path pin runs down\
+        past all collectors and every switch pin rises past all of them, and\
+        every collector spans all pins, so each path carries the same length of\
+        TopMetal1 and Metal4 and the same via stacks. A VSS line under the\
+        lowest collector gives it the neighbour that the others have."]
+    lappend lines {*}[delay_paragraph "The switch bank sits on the axis of the\
+        array in a p-well isolated by nBuLay and an NWell ring tied to VDD, with\
+        its own p+ tap row tied to VSS. The sources of the switches reach one\
+        TopMetal1 strap, which is node X, through equal via stacks, and the\
+        gates leave on Metal2 through the bottom of the ring in phase order.\
+        The resistor, with a dummy unit tied to VSS at each end, lies right of\
+        the bank and joins the X strap on TopMetal1. The switch sources (11 of\
+        the 21 diffusion columns) face X, because both X and the path pins\
+        then stack up without crossing. The drain side would take about 6 fF\
+        less from node X."]
+    lappend lines {*}[delay_paragraph "The ports are listed in the following table."]
+    lappend lines {*}[delay_table {Port Layer Description} {
+        {VIN Metal1 "resistor input, DC at 0.30 V"}
+        {VOUT TopMetal1 "node X, the output"}
+        {"G0 to G7" Metal2 "switch gates on the bottom edge, G0 on the left"}
+        {VDD Metal1 "NWell ring of the switch bank"}
+        {VSS Metal1 "substrate taps, isolated p-well and capacitor bottom plates"}
+    }] ""
+
+    # Conditions
+    lappend lines "" {*}[delay_heading "2. Measurement" =]
+    lappend lines {*}[delay_paragraph "VIN and VOUT are held at 0.30 V, the\
+        common-mode level of the driver, and every gate at 0 V unless stated.\
+        R is the DC resistance from VIN to VOUT with VIN raised by 10 mV."]
+    lappend lines {*}[delay_paragraph "Cx is the capacitance at VOUT with every\
+        switch off and VIN at AC ground, taken from the imaginary part of the\
+        current of a 100 MHz source at VOUT. The path capacitors hold the far side\
+        of the off switches at AC ground, so Cx includes the coupling from X to\
+        the paths. The share of Cx that returns through the gate drivers is\
+        given apart."]
+    lappend lines {*}[delay_paragraph "The capacitance of a path is read the\
+        same way at 1 MHz with only its gate at VDD, less the reading with every\
+        switch off. It includes the wiring of the path and the junction and\
+        channel of its switch, less the coupling from X to that path, which the\
+        switch shorts. At 1 MHz, omega Ron C stays below 0.005 at every corner,\
+        so the switch resistance lowers the reading by less than 0.003%."]
+    lappend lines {*}[delay_paragraph "The corners are listed in the following table."]
+    set rows {}
+    foreach corner $corners {
+        set entry [dict get $conditions $corner]
+        lappend rows [list $corner [dict get $entry process] \
+            [format %.2f [dict get $entry vdd]] [dict get $entry temp]]
+    }
+    lappend lines {*}[delay_table {Corner Process "VDD (V)" "Temp (C)"} $rows] ""
+
+    # Resistance
+    lappend lines "" {*}[delay_heading "3. Series resistance" =]
+    lappend lines {*}[delay_paragraph "The resistance from VIN to VOUT at each\
+        corner is listed in the following table."]
+    set rows {}
+    foreach corner $corners {
+        lappend rows [list $corner [format %.1f [dict get $results $corner r_ohm]]]
+    }
+    lappend lines {*}[delay_table {Corner "R (Ohm)"} $rows] ""
+
+    # Node X
+    set load [format %.0f $core_port_load_ff]
+    set limit [format %.0f $core_cx_limit_ff]
+    lappend lines "" {*}[delay_heading "4. Capacitance of node X" =]
+    lappend lines {*}[delay_paragraph "The plan allows at most $limit fF at node\
+        X, including a port load of $load fF. Cx at each corner, its share to the\
+        gates, and Cx with the port load are listed in the following table."]
+    set rows {}
+    foreach corner $corners {
+        set cx [dict get $results $corner cx_ff]
+        lappend rows [list $corner [format %.1f $cx] \
+            [format %.1f [dict get $results $corner cxg_ff]] \
+            [format %.1f [expr {$cx + $core_port_load_ff}]]]
+    }
+    lappend lines {*}[delay_table {Corner "Cx (fF)" "To gates (fF)" "With load (fF)"} $rows] ""
+    set failing [core_failing $results $corners cx_ff core_cx_meets]
+    lappend lines {*}[delay_paragraph "The share to the gates is mostly the gate\
+        overlap of the eight 45 um switches, and it scales with their width.\
+        The rest is the coupling from X to the paths inside the switches and\
+        their straps, the source junctions and the X strap."]
+    if {[llength $failing] == 0} {
+        lappend lines {*}[delay_paragraph "Cx with the port load meets the limit of\
+            $limit fF at every corner."]
+    } elseif {[llength $failing] == [llength $corners]} {
+        lappend lines {*}[delay_paragraph "Cx with the port load exceeds the limit\
+            of $limit fF at every corner."]
+    } else {
+        lappend lines {*}[delay_paragraph "Cx with the port load exceeds the limit\
+            of $limit fF at [delay_words $failing]."]
+    }
+
+    # Paths
+    set typical [lindex $corners 0]
+    set figures [dict get $results $typical]
+    lappend lines "" {*}[delay_heading "5. Path capacitance" =]
+    lappend lines {*}[delay_paragraph "The paths differ only in their wiring,\
+        and the design aims at a spread under $core_spread_aim% of C, taken as the\
+        greatest less the least path over the mean. The capacitance of each path\
+        at $typical is listed in the following table."]
+    set rows {}
+    set index 0
+    foreach path $core_paths {
+        lappend rows [list $index [format %.3f [dict get $figures $path]]]
+        incr index
+    }
+    lappend lines {*}[delay_table {Path "C (pF)"} $rows] ""
+    set spread [format %.3f [dict get $figures c_spread_pct]]
+    set sentence "The mean at $typical is [format %.3f [dict get $figures c_mean_pf]] pF\
+        and the spread is $spread%,"
+    if {[core_spread_meets [dict get $figures c_spread_pct]]} {
+        append sentence " within the aim."
+    } else {
+        append sentence " which misses the aim."
+    }
+    lappend lines {*}[delay_paragraph $sentence]
+    lappend lines {*}[delay_paragraph "The mean and the spread at each corner are\
+        listed in the following table."]
+    set rows {}
+    foreach corner $corners {
+        lappend rows [list $corner [format %.3f [dict get $results $corner c_mean_pf]] \
+            [format %.3f [dict get $results $corner c_spread_pct]]]
+    }
+    lappend lines {*}[delay_table {Corner "C mean (pF)" "Spread (%)"} $rows] ""
+
+    # Area
+    lappend lines "" {*}[delay_heading "6. Area" =]
+    if {$area eq {}} {
+        lappend lines {*}[delay_paragraph "No area is given, because the figures\
+            come from the schematic."]
+    } else {
+        lappend lines {*}[delay_paragraph "The layout of filter_core covers\
+            [format %.1f $area] um2, the figure filter_core.area_um2 of the LVS\
+            check of signoff."]
+    }
+
+    # Run
+    lappend lines "" {*}[delay_heading "7. Run" =]
+    lappend lines {*}[delay_paragraph "The figures were made at commit $commit\
+        by the following commands."]
+    lappend lines "::" ""
+    foreach command $commands {
+        lappend lines "    $command"
+    }
+    return [join $lines \n]\n
+}
+
+# ------------------------------------------------------------------------------
+# Run
+# ------------------------------------------------------------------------------
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    set schematic 0
+    foreach option $argv {
+        if {$option eq "-schematic"} {
+            set schematic 1
+        } else {
+            error "usage: tclsh char/filter_core.tcl ?-schematic?"
+        }
+    }
+    cd $root
+
+    set sim [list signoff sim signoff/npath_bpf.toml core -j 2 --out build/char/core \
+        --corner [join $core_corners ,]]
+    if {$schematic} {
+        lappend sim --schematic
+    }
+    set failed [catch {exec {*}$sim 2>@1} text]
+    set results {}
+    foreach corner $core_corners {
+        set figures [core_parse $corner $text $core_figures]
+        core_check_paths $corner $figures
+        dict set results $corner $figures
+    }
+    if {$failed} {
+        error "core: signoff sim failed:\n$text"
+    }
+
+    # signoff sim takes the schematic of a cell without a layout, and says so
+    if {![regexp {Not a sign-off\. (Schematic of|Extracted netlists)} $text - used]} {
+        error "core: signoff sim did not say which netlist it ran:\n$text"
+    }
+    if {$schematic} {
+        set netlist "schematic"
+    } elseif {$used eq "Extracted netlists"} {
+        set netlist "extracted netlist"
+    } else {
+        error "core: filter_core has no layout, so signoff sim ran its schematic; give -schematic for that"
+    }
+    set commands [list [join $sim]]
+
+    # Area from LVS. Other cells may fail it, so only the report counts.
+    set area {}
+    if {!$schematic} {
+        set lvs [list signoff run signoff/npath_bpf.toml --only lvs --out build/char/core_lvs]
+        catch {exec {*}$lvs 2>@1} lvs_text
+        set report [file join build char core_lvs report.json]
+        if {![file exists $report]} {
+            error "core: signoff run wrote no $report:\n$lvs_text"
+        }
+        set handle [open $report r]
+        set area [core_area [read $handle]]
+        close $handle
+        lappend commands [join $lvs]
+    }
+
+    set commit [string trim [exec git rev-parse --short HEAD]]
+    if {[exec git status --porcelain -- lib layout schematic benches] ne ""} {
+        append commit " with uncommitted changes"
+    }
+    set conditions [delay_conditions [file join signoff npath_bpf.limits.toml] $core_corners]
+    set text [core_report $results $conditions $core_corners $commit $netlist $area $commands]
+    set handle [open [file join doc filter_core.rst] w]
+    puts -nonewline $handle $text
+    close $handle
+    puts "wrote doc/filter_core.rst"
+}

@@ -1,0 +1,541 @@
+# ==============================================================================
+# filter_core.test.tcl   filter-core figures against parsers and hand values
+# ==============================================================================
+
+source [file join $root char filter_core.tcl]
+
+# ------------------------------------------------------------------------------
+# Parsing of signoff sim output
+# ------------------------------------------------------------------------------
+
+set core_line_tt "core tt: r_ohm=501.63, cx_ff=387.56, cxg_ff=185.98, c0_pf=13.74, c1_pf=13.737, c2_pf=13.737, c3_pf=13.739, c4_pf=13.739, c5_pf=13.737, c6_pf=13.737, c7_pf=13.723, c_mean_pf=13.736, c_spread_pct=0.12449"
+set core_line_ss [string map {"core tt:" "core ss_hot:" r_ohm=501.63 r_ohm=557.1} $core_line_tt]
+
+check  core_parse_good {
+    set figures [core_parse tt "$core_line_tt\nNot a sign-off. Extracted netlists" $core_figures]
+    list [dict get $figures r_ohm] [dict get $figures c7_pf] [dict get $figures c_spread_pct]
+} {501.63 13.723 0.12449}
+check  core_parse_corner {
+    dict get [core_parse ss_hot "$core_line_tt\n$core_line_ss" $core_figures] r_ohm
+} 557.1
+fails  core_parse_garbled {
+    core_parse tt [string map {cx_ff=387.56 cx_ff=387.5.6} $core_line_tt] $core_figures
+} {NONE} {*unreadable figure 'cx_ff=387.5.6' at tt*}
+fails  core_parse_missing {
+    core_parse tt [string map {", c7_pf=13.723" ""} $core_line_tt] $core_figures
+} {NONE} {*no c7_pf at tt*}
+fails  core_parse_no_corner {core_parse ff_cold "$core_line_tt\n$core_line_ss" $core_figures} \
+    {NONE} {*no run at ff_cold*}
+fails  core_parse_failed_run {
+    core_parse tt "core tt: ngspice: Error: no assignment found., Error: no assignment found. and 6 more" $core_figures
+} {NONE} {*unreadable figure*at tt*}
+fails  core_parse_twice   {core_parse tt "$core_line_tt\n$core_line_tt" $core_figures} {NONE} {*2 runs at tt*}
+fails  core_parse_empty   {core_parse tt "" $core_figures} {NONE} {*no run at tt*}
+
+# ------------------------------------------------------------------------------
+# Mean and spread of the paths
+# ------------------------------------------------------------------------------
+
+proc core_paths_case {values mean spread} {
+    global core_paths
+    set figures {}
+    foreach path $core_paths value $values {
+        dict set figures $path $value
+    }
+    dict set figures c_mean_pf $mean
+    dict set figures c_spread_pct $spread
+    return $figures
+}
+
+# 13.6 to 13.8 around a mean of 13.7 is a spread of 0.2 / 13.7 = 1.4599%.
+check  core_spread_greatest_first {
+    lassign [core_spread {13.8 13.7 13.7 13.7 13.7 13.7 13.7 13.6}] mean spread
+    list [close_to $mean 13.7] [close_to $spread [expr {0.2 / 13.7 * 100}]]
+} {1 1}
+check  core_spread_least_first {
+    lassign [core_spread {13.6 13.7 13.7 13.7 13.7 13.7 13.7 13.8}] mean spread
+    list [close_to $mean 13.7] [close_to $spread [expr {0.2 / 13.7 * 100}]]
+} {1 1}
+check  core_spread_inside {
+    close_to [lindex [core_spread {13.7 13.7 13.8 13.7 13.6 13.7 13.7 13.7}] 1] [expr {0.2 / 13.7 * 100}]
+} 1
+fails  core_spread_garbled {core_spread {13.7 13.7 1e3.7 13.7}} {NONE} {*unreadable path capacitance '1e3.7'*}
+fails  core_spread_empty   {core_spread {}} {NONE} {*no path capacitance*}
+
+check  core_check_paths_good {
+    core_check_paths tt [core_parse tt $core_line_tt $core_figures]
+} {}
+# A mean 0.99e-4 off passes, and 1.1e-4 off fails.
+check  core_check_mean_edge {
+    core_check_paths tt [core_paths_case {13.6 13.7 13.7 13.7 13.7 13.7 13.7 13.8} 13.70135 1.4599]
+} {}
+fails  core_check_mean_past {
+    core_check_paths tt [core_paths_case {13.6 13.7 13.7 13.7 13.7 13.7 13.7 13.8} 13.70151 1.4599]
+} {NONE} {*c_mean_pf=13.70151 at tt*}
+check  core_check_spread_edge {
+    core_check_paths tt [core_paths_case {13.6 13.7 13.7 13.7 13.7 13.7 13.7 13.8} 13.7 1.4695]
+} {}
+fails  core_check_spread_past {
+    core_check_paths tt [core_paths_case {13.6 13.7 13.7 13.7 13.7 13.7 13.7 13.8} 13.7 1.4700]
+} {NONE} {*c_spread_pct=1.4700 at tt*}
+fails  core_check_spread_order {
+    core_check_paths tt [core_paths_case {13.8 13.7 13.7 13.7 13.7 13.7 13.7 13.6} 13.7 0]
+} {NONE} {*c_spread_pct=0 at tt*}
+
+# ------------------------------------------------------------------------------
+# Limits of node X and of the spread
+# ------------------------------------------------------------------------------
+
+check  core_cx_at        {core_cx_meets 40.0}  1
+check  core_cx_past      {core_cx_meets 40.01} 0
+check  core_spread_under {core_spread_meets 0.4999} 1
+check  core_spread_at    {core_spread_meets 0.5} 0
+fails  core_cx_garbled   {core_cx_meets 4o.0} {NONE} {*unreadable Cx '4o.0'*}
+fails  core_spread_missing {core_spread_meets {}} {NONE} {*unreadable spread ''*}
+
+check  core_failing_corners {
+    set results [dict create tt {cx_ff 40.0} ss_hot {cx_ff 40.01} ff_cold {cx_ff 39.0}]
+    list [core_failing $results {tt ss_hot ff_cold} cx_ff core_cx_meets] \
+        [core_failing $results {ff_cold ss_hot tt} cx_ff core_cx_meets]
+} {ss_hot ss_hot}
+
+# ------------------------------------------------------------------------------
+# Area from the report of signoff run --only lvs
+# ------------------------------------------------------------------------------
+
+set core_report_json {{
+ "figures": {
+  "sw_nmos.area_um2": 40.285,
+  "filter_core.area_um2": 81234.5
+ },
+ "checks": {
+  "lvs": {
+   "status": "fail",
+   "items": [
+    {"name": "cap_array", "status": "fail", "text": "no layout"},
+    {"name": "filter_core", "status": "pass", "text": "26 devices and 12 ports match"}
+   ],
+   "figures": {"filter_core.area_um2": {"value": 81234.5, "recorded": true}}
+  }
+ }
+}}
+
+check  core_area_good    {core_area $core_report_json} 81234.5
+fails  core_area_missing {
+    core_area [string map {{"filter_core.area_um2": 81234.5} {"other.area_um2": 1.0}} $core_report_json]
+} {NONE} {*no readable filter_core.area_um2*}
+fails  core_area_garbled {
+    core_area [string map {{"filter_core.area_um2": 81234.5} {"filter_core.area_um2": "81k"}} $core_report_json]
+} {NONE} {*no readable filter_core.area_um2*}
+fails  core_area_lvs_failed {
+    core_area [string map {{"filter_core", "status": "pass"} {"filter_core", "status": "fail"}} $core_report_json]
+} {NONE} {*LVS of filter_core did not pass (fail)*}
+fails  core_area_no_item {
+    core_area [string map {{"name": "filter_core"} {"name": "res_array"}} $core_report_json]
+} {NONE} {*no LVS item for filter_core*}
+
+# ------------------------------------------------------------------------------
+# Report from made-up figures
+# ------------------------------------------------------------------------------
+
+proc core_report_case {cx spread} {
+    global core_figures
+    set results {}
+    foreach corner {tt ss_hot} {
+        foreach figure $core_figures {
+            dict set results $corner $figure 13.7
+        }
+        dict set results $corner r_ohm 501.6
+        dict set results $corner cx_ff $cx
+        dict set results $corner cxg_ff 20.0
+        dict set results $corner c_spread_pct $spread
+    }
+    dict set results ss_hot cx_ff [expr {$cx + 1}]
+    set conditions {tt {process tt vdd 1.2 temp 27} ss_hot {process ss vdd 1.14 temp 125}}
+    return [core_report $results $conditions {tt ss_hot} abc1234 "extracted netlist" 81234.5 \
+        {"signoff sim signoff/npath_bpf.toml core"}]
+}
+
+check  core_report_meets {
+    set text [core_report_case 39.0 0.4999]
+    list [string match "*meets the limit of 140 fF at every corner*" $text] \
+        [string match "*spread is 0.500%, within the aim*" $text] \
+        [string match "*tt      39.0     20.0           139.0*" $text] \
+        [string match "*covers 81234.5 um2*" $text]
+} {1 1 1 1}
+check  core_report_exceeds {
+    set text [core_report_case 39.5 0.5]
+    list [string match "*exceeds the limit of 140 fF at ss_hot.*" $text] \
+        [string match "*spread is 0.500%, which misses the aim*" $text]
+} {1 1}
+check  core_report_every_corner {
+    string match "*exceeds the limit of 140 fF at every corner.*" [core_report_case 40.5 0.1]
+} 1
+check  core_report_header {
+    string match ".. Generated by char/filter_core.tcl (make char)*" [core_report_case 39.0 0.1]
+} 1
+
+# ------------------------------------------------------------------------------
+# Kit model files and the extracted netlist
+# ------------------------------------------------------------------------------
+
+set core_models [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
+set core_kit_number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
+
+# Lines of a kit file from the one that matches first to the next that
+# matches last
+proc core_kit_section {file first last} {
+    set handle [open $file r]
+    set lines [split [read $handle] \n]
+    close $handle
+    set start [lsearch -regexp -nocase $lines $first]
+    if {$start < 0} {
+        error "core: [file tail $file] has no line like '$first'"
+    }
+    set stop [lsearch -regexp -nocase -start [expr {$start + 1}] $lines $last]
+    if {$stop < 0} {
+        error "core: [file tail $file] has no end '$last' after '$first'"
+    }
+    return [join [lrange $lines $start $stop] \n]
+}
+
+# First NAME = NUMBER in a section, the number quoted or not
+proc core_kit_value {text name} {
+    global core_kit_number
+    if {![regexp -nocase "(?:^|\[\\s+(\])$name\\s*=\\s*'?($core_kit_number)" $text - value]} {
+        error "core: no number for $name"
+    }
+    return $value
+}
+
+# SPICE number with an optional scale suffix
+proc core_spice_number {text} {
+    global core_kit_number
+    set scales {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
+    if {![regexp -nocase "^($core_kit_number)(t|g|meg|k|m|u|n|p|f)?\$" $text - value suffix]} {
+        error "core: unreadable number '$text'"
+    }
+    if {$suffix eq {}} {
+        return [expr {double($value)}]
+    }
+    return [expr {$value * [dict get $scales [string tolower $suffix]]}]
+}
+
+proc core_netlist_lines {text} {
+    regsub -all {\n\+} $text " " text
+    return [split $text \n]
+}
+
+# Junctions of the sg13_lv_nmos terminals on a net, each as area (um2),
+# perimeter (um), width (um) and fingers
+proc core_junctions {text net} {
+    set junctions {}
+    foreach line [core_netlist_lines $text] {
+        if {[lindex $line 5] ne "sg13_lv_nmos"} {
+            continue
+        }
+        set name [lindex $line 0]
+        set parameters {ng 1}
+        foreach pair [lrange $line 6 end] {
+            if {![regexp {^(\w+)=(\S+)$} $pair - key value]} {
+                error "core: $name: unreadable parameter '$pair'"
+            }
+            dict set parameters $key $value
+        }
+        foreach terminal {d s} net_index {1 3} {
+            if {![string equal -nocase [lindex $line $net_index] $net]} {
+                continue
+            }
+            foreach key [list a$terminal p$terminal w] {
+                if {![dict exists $parameters $key]} {
+                    error "core: $name has no $key on $net"
+                }
+            }
+            lappend junctions [list \
+                [expr {[core_spice_number [dict get $parameters a$terminal]] * 1e12}] \
+                [expr {[core_spice_number [dict get $parameters p$terminal]] * 1e6}] \
+                [expr {[core_spice_number [dict get $parameters w]] * 1e6}] \
+                [dict get $parameters ng]]
+        }
+    }
+    if {[llength $junctions] == 0} {
+        error "core: no sg13_lv_nmos on $net"
+    }
+    return $junctions
+}
+
+# Wiring capacitance from a net to each other net, in fF, names in capitals
+proc core_coupling {text net} {
+    set coupling {}
+    foreach line [core_netlist_lines $text] {
+        if {![string match -nocase {C*} [lindex $line 0]]} {
+            continue
+        }
+        lassign $line name first second value
+        if {[string equal -nocase $first $net]} {
+            set other $second
+        } elseif {[string equal -nocase $second $net]} {
+            set other $first
+        } else {
+            continue
+        }
+        set other [string toupper $other]
+        if {![dict exists $coupling $other]} {
+            dict set coupling $other 0.0
+        }
+        dict set coupling $other [expr {[dict get $coupling $other] + [core_spice_number $value] * 1e15}]
+    }
+    return $coupling
+}
+
+# Sum of a coupling dict over the nets not listed
+proc core_coupling_except {coupling nets} {
+    set sum 0.0
+    dict for {other value} $coupling {
+        if {[string toupper $other] ni [string toupper $nets]} {
+            set sum [expr {$sum + $value}]
+        }
+    }
+    return $sum
+}
+
+proc core_within {value reference tolerance} {
+    expr {abs($value / $reference - 1) <= $tolerance}
+}
+
+set core_case_netlist [file join $root tests cases filter_core x_net.spice]
+set core_case_text [read [set handle [open $core_case_netlist r]]]
+close $handle
+
+check  core_junctions_good {
+    set expected {{0.4275 2.63 2.25 1} {0.765 5.18 2.25 1} {1.0 6.0 4.5 2}}
+    set junctions [core_junctions $core_case_text VOUT]
+    list [llength $junctions] {*}[lmap junction $junctions reference $expected {
+        expr {[close_to [lindex $junction 0] [lindex $reference 0]]
+            && [close_to [lindex $junction 1] [lindex $reference 1]]
+            && [close_to [lindex $junction 2] [lindex $reference 2]]
+            && [lindex $junction 3] == [lindex $reference 3]}
+    }]
+} {3 1 1 1}
+fails  core_junctions_garbled {
+    core_junctions [string map {as=0.765p as=0.7x5p} $core_case_text] VOUT
+} {NONE} {*unreadable number '0.7x5p'*}
+fails  core_junctions_missing {
+    core_junctions [string map {" ps=5.18u" ""} $core_case_text] VOUT
+} {NONE} {*X1 has no ps on VOUT*}
+fails  core_junctions_none {core_junctions $core_case_text VDD} {NONE} {*no sg13_lv_nmos on VDD*}
+
+check  core_coupling_good {
+    set coupling [core_coupling $core_case_text VOUT]
+    list [lsort [dict keys $coupling]] [close_to [core_coupling_except $coupling {G0}] 19.0] \
+        [close_to [core_coupling_except $coupling {g0 C0 c1}] 1.5]
+} {{C0 C1 G0 VSS} 1 1}
+check  core_coupling_other_net {
+    close_to [core_coupling_except [core_coupling $core_case_text c0] {VOUT}] 83.0
+} 1
+fails  core_coupling_garbled {
+    core_coupling [string map {1.25e-14 1.25e-1.4} $core_case_text] VOUT
+} {NONE} {*unreadable number '1.25e-1.4'*}
+
+check  core_kit_section_good {
+    core_kit_value [core_kit_section [file join $core_models cornerCAP.lib] \
+        {^\.LIB\s+cap_wcs\s*$} {^\.ENDL\s+cap_wcs\s*$}] cap_cpara
+} 1.1
+fails  core_kit_section_missing {
+    core_kit_section [file join $core_models cornerCAP.lib] {^\.LIB\s+cap_nominal\s*$} {^\.ENDL}
+} {NONE} {*cornerCAP.lib has no line like*cap_nominal*}
+fails  core_kit_value_missing {core_kit_value "+ cjorbot = 1e-3" cjorsti} {NONE} {*no number for cjorsti*}
+
+check  core_within_edge {
+    list [core_within 1.0099 1.0 0.01] [core_within 1.0101 1.0 0.01] \
+        [core_within 0.9901 1.0 0.01] [core_within 0.9899 1.0 0.01]
+} {1 0 1 0}
+
+# ------------------------------------------------------------------------------
+# Hand values from the kit's models
+# ------------------------------------------------------------------------------
+
+# One path: two cap_cmim of 60 um x 75 um, with cap_carea of the typical
+# corner (F/um2) and CJSW of cmim_core (F/um), in pF
+proc core_plates_hand {} {
+    global core_models
+    set corner [core_kit_section [file join $core_models cornerCAP.lib] \
+        {^\.LIB\s+cap_typ\s*$} {^\.ENDL\s+cap_typ\s*$}]
+    set model [core_kit_section [file join $core_models capacitors_mod.lib] \
+        {^\.model\s+cmim_core\M} {^\.ends\s+cap_cmim}]
+    set area [core_kit_value $corner cap_carea]
+    set edge [core_kit_value $model CJSW]
+    expr {2 * ($area * 60 * 75 + $edge * 2 * (60 + 75)) * 1e12}
+}
+
+# Two rppd units of 4 um x 3.6 um: rsh_rppd of the typical corner over l / weff
+# plus rzspec / w at each head. The subcircuit widens w by 6 nm and the model's
+# xw widens it again.
+proc core_resistor_hand {} {
+    global core_models core_kit_number
+    set corner [core_kit_section [file join $core_models cornerRES.lib] \
+        {^\.LIB\s+res_typ\s*$} {^\.ENDL\s+res_typ\s*$}]
+    set model [core_kit_section [file join $core_models resistors_mod.lib] \
+        {^\.subckt\s+rppd\M} {^\.ends\s+rppd}]
+    set sheet [core_kit_value $corner rsh_rppd]
+    set head [core_kit_value $model rzspec]
+    set xw [core_kit_value $model xw]
+    if {![regexp -nocase "weff\\s*=\\s*w\\s*\\+\\s*($core_kit_number)" $model - widen]} {
+        error "core: no weff of rppd"
+    }
+    set width 4e-6
+    set weff [expr {$width + $widen + $xw * 1e-6}]
+    expr {2 * ($sheet * 3.6e-6 / $weff + 2 * $head / $width)}
+}
+
+# JUNCAP2 of sg13_lv_nmos with swjuncap = 3: for each junction the bottom
+# area, the STI edge (perimeter less the gate edge) and the gate edge of
+# width - 2 wot per finger, each as cjor (1 + V / vbir)^-p at the reference
+# temperature of 27 C. Returns fF.
+proc core_junction_hand {junctions reverse} {
+    global core_models
+    set corner [core_kit_section [file join $core_models cornerMOSlv.lib] \
+        {^\.LIB\s+mos_tt\s*$} {^\.ENDL\s+mos_tt\s*$}]
+    set model [core_kit_section [file join $core_models sg13g2_moslv_parm.lib] \
+        {^\.model\s+sg13g2_lv_nmos_psp\s} {^\.model}]
+    foreach part {bot sti gat} {
+        set cjor($part) [expr {[core_kit_value $model cjor$part]
+            * [core_kit_value $corner sg13g2_lv_nmos_cjor$part]}]
+        set vbir($part) [core_kit_value $model vbir$part]
+        set grading($part) [core_kit_value $model p$part]
+    }
+    set wot [expr {[core_kit_value $model wot] * 1e6}]
+    set total 0.0
+    foreach junction $junctions {
+        lassign $junction area perimeter width fingers
+        set gate [expr {$width - 2 * $fingers * $wot}]
+        set size(bot) [expr {$area * 1e-12}]
+        set size(sti) [expr {($perimeter - $gate) * 1e-6}]
+        set size(gat) [expr {$gate * 1e-6}]
+        foreach part {bot sti gat} {
+            set total [expr {$total + $cjor($part) * $size($part)
+                * pow(1 + $reverse / $vbir($part), -$grading($part))}]
+        }
+    }
+    expr {$total * 1e15}
+}
+
+# The hand values at the kit's typical corner: 13.5216 pF, 501.6 Ohm
+check  core_plates_hand_value   {close_to [core_plates_hand] 13.5216 1e-6} 1
+check  core_resistor_hand_value {close_to [core_resistor_hand] 501.6 1e-4} 1
+
+# ------------------------------------------------------------------------------
+# One signoff sim of the extracted filter_core at tt
+# ------------------------------------------------------------------------------
+
+# The netlist is the one that signoff sim extracted and ran, from its folder.
+proc core_sim_case {} {
+    global root core_figures
+    if {![file exists [file join $root build filter_core.gds]]} {
+        error "build/filter_core.gds is missing; make builds it"
+    }
+    set folder [file join build tests filter_core]
+    set here [pwd]
+    cd $root
+    file delete -force $folder
+    set failed [catch {exec signoff sim signoff/npath_bpf.toml core -j 1 \
+        --out $folder --corner tt 2>@1} text]
+    cd $here
+    set figures [core_parse tt $text $core_figures]
+    if {$failed} {
+        error "signoff sim failed: $text"
+    }
+    if {![string match "*Not a sign-off. Extracted netlists*" $text]} {
+        error "signoff sim did not run the extracted netlist: $text"
+    }
+    set netlist [file join $root $folder netlists filter_core.spice]
+    if {![file exists $netlist]} {
+        error "the extracted netlist $netlist is missing"
+    }
+    set handle [open $netlist r]
+    dict set figures netlist [read $handle]
+    close $handle
+    return $figures
+}
+
+# One run serves the checks below, and a failed run fails each of them.
+if {[catch {core_sim_case} core_sim_result]} {
+    set core_sim_error $core_sim_result
+}
+
+proc core_sim_all {} {
+    global core_sim_result core_sim_error
+    if {[info exists core_sim_error]} {
+        error $core_sim_error
+    }
+    return $core_sim_result
+}
+
+proc core_sim {name} {
+    dict get [core_sim_all] $name
+}
+
+set core_gates {G0 G1 G2 G3 G4 G5 G6 G7}
+
+# Path k: the plates, plus the wiring of the path to every net but X, less the
+# wiring from X to the path, which the on switch shorts. The rest is the
+# switch's drain junction and channel, about 0.4% of C, so 1% is allowed.
+proc core_path_hand {path} {
+    set coupling [core_coupling [core_sim netlist] c$path]
+    set other [core_coupling_except $coupling {VOUT}]
+    set shorted [expr {[core_coupling_except $coupling {}] - $other}]
+    expr {[core_plates_hand] + ($other - $shorted) * 1e-3}
+}
+
+# X with every switch off: Cx less the share returned through the gates and
+# less the wiring from X to the other nets leaves the switches' junctions.
+# The resistor's end capacitance and the off channels remain with them,
+# about 3%, so 10% is allowed.
+proc core_x_junctions {} {
+    global core_gates
+    set coupling [core_coupling [core_sim netlist] VOUT]
+    expr {[core_sim cx_ff] - [core_sim cxg_ff] - [core_coupling_except $coupling $core_gates]}
+}
+
+# X sits at 0.30 V over a grounded body
+proc core_x_hand {} {
+    core_junction_hand [core_junctions [core_sim netlist] VOUT] 0.30
+}
+
+check  core_paths_against_plates {
+    set outside {}
+    foreach path {0 1 2 3 4 5 6 7} {
+        if {![core_within [core_sim c${path}_pf] [core_path_hand $path] 0.01]} {
+            lappend outside $path
+        }
+    }
+    set outside
+} {}
+check  core_paths_catch_double {
+    set hand [core_path_hand 0]
+    set value [core_sim c0_pf]
+    list [core_within [expr {2 * $value}] $hand 0.01] [core_within [expr {$value / 2}] $hand 0.01]
+} {0 0}
+
+# The hand value leaves out only the model's field and depletion terms, far
+# below 1% at 10 mV.
+check  core_r_against_sheet {
+    core_within [core_sim r_ohm] [core_resistor_hand] 0.01
+} 1
+check  core_r_catch_double {
+    set value [core_sim r_ohm]
+    list [core_within [expr {2 * $value}] [core_resistor_hand] 0.01] \
+        [core_within [expr {$value / 2}] [core_resistor_hand] 0.01]
+} {0 0}
+
+check  core_x_against_junctions {
+    core_within [core_x_junctions] [core_x_hand] 0.10
+} 1
+check  core_x_catch_double {
+    set value [core_x_junctions]
+    list [core_within [expr {2 * $value}] [core_x_hand] 0.10] \
+        [core_within [expr {$value / 2}] [core_x_hand] 0.10]
+} {0 0}
+check  core_sim_paths_agree {
+    core_check_paths tt [core_sim_all]
+} {}

@@ -3,11 +3,13 @@
 blotile is a library of Magic Tcl procedures that draw layout primitives for
 IHP SG13G2 with the 1.2 V sg13_lv devices. It is proved by `npath_bpf`, a
 pseudo 8-path switched-capacitor bandpass filter with its own ring VCO, XOR
-command circuit and replica-bias loop. The leaf devices of the filter core
-(`sw_nmos`, `cmim_unit`, `rppd_unit`) and the leaf cells of the command
-circuit (`delay_cell`, `xor2`, `inv_buf`, and the guard rings `ptap_ring` and
-`nwell_ring`) are drawn and pass DRC, LVS and extraction. Everything else of
-the block is listed in `signoff/pending`.
+command circuit and replica-bias loop. The filter core is drawn whole: its
+leaf devices (`sw_nmos`, `cmim_unit`, `rppd_unit`), the arrays
+`switch_bank`, `cap_array` and `res_array`, and `filter_core`, which places
+and routes the three arrays. The leaf cells of the command circuit
+(`delay_cell`, `xor2`, `inv_buf`, and the guard rings `ptap_ring` and
+`nwell_ring`) are drawn as well. Every cell passes DRC, LVS and extraction.
+Everything else of the block is listed in `signoff/pending`.
 
 ## Set-up and use
 
@@ -17,7 +19,8 @@ On a fresh machine with the tools below, two commands do all the work:
     make check      # the library's tests, then the whole sign-off
 
 `make test` runs the library's tests alone, `make char` writes the leaf-device
-corner table and the delay-cell characterisation into `doc/`, and `.ci/run`
+corner table, the delay-cell characterisation and the filter-core figures
+into `doc/`, and `.ci/run`
 is what CI runs. It installs the
 Debian packages of missing tools, uses an empty HOME, and prints the pending
 list and the CPU time. Magic, signoff and the kit have no Debian package and
@@ -45,14 +48,14 @@ list.
 
 | Folder | Content |
 |---|---|
-| `lib/blotile` | the Tcl package: rule table, shapes, placement, cut arrays, devices, guard rings, cells and logic gates |
+| `lib/blotile` | the Tcl package: rule table, shapes, placement, cut arrays, devices, guard rings, cells, logic gates, and the filter-core arrays with their routes and checks |
 | `layout` | one Magic Tcl file per cell, and the batch driver |
 | `schematic` | SPICE schematics, written apart from the layouts |
 | `benches` | ngspice decks run by signoff |
 | `char` | characterisation scripts of `make char`, which CI does not run |
 | `signoff` | sign-off configuration, the locked limits copy, the pending list, and `sizes.toml` for the procedures at other sizes |
-| `tests` | the test driver, unit tests and test cases (layouts at other sizes among them) |
-| `doc` | datasheets of the filter-core and command-circuit leaves, their generated characterisation, and the design review table |
+| `tests` | the test driver, unit tests, test cases (layouts at other sizes among them) and the fault patches of sign-off |
+| `doc` | datasheets of the filter-core leaves, the filter core and the command-circuit leaves, their generated characterisation, and the design review table |
 
 The locked limits file is copied from the shared lock by
 `rsync -rl --exclude pending ../shared/lock/ .` and never edited here.
