@@ -189,8 +189,8 @@ proc core_report {results conditions corners commit netlist area commands} {
         The resistor, with a dummy unit tied to VSS at each end, lies right of\
         the bank and joins the X strap on TopMetal1. The switch sources (11 of\
         the 21 diffusion columns) face X, because both X and the path pins\
-        then stack up without crossing. The drain side would take about 6 fF\
-        less from node X."]
+        then stack up without crossing. Worked by hand from the drawn\
+        diffusion, the drain side would put about 6 fF less on node X."]
     lappend lines {*}[delay_paragraph "The ports are listed in the following table."]
     lappend lines {*}[delay_table {Port Layer Description} {
         {VIN Metal1 "resistor input, DC at 0.30 V"}
