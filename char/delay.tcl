@@ -337,15 +337,35 @@ proc delay_read {file corner} {
 # Run
 # ------------------------------------------------------------------------------
 
-if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    set schematic 0
-    foreach option $argv {
-        if {$option eq "-schematic"} {
-            set schematic 1
-        } else {
-            error "usage: tclsh char/delay.tcl ?-schematic?"
-        }
+# 1 for -schematic, 0 for no option
+proc char_schematic {script options} {
+    if {$options eq ""} {
+        return 0
     }
+    if {$options eq "-schematic"} {
+        return 1
+    }
+    error "usage: tclsh char/$script.tcl ?-schematic?"
+}
+
+# Netlist that signoff sim ran, in words. signoff sim takes the schematic
+# of a cell without a layout and says so, which is an error unless the
+# schematic was asked for.
+proc char_netlist {what cell text schematic} {
+    if {![regexp {Not a sign-off\. (Schematic of|Extracted netlists)} $text - used]} {
+        error "$what: signoff sim did not say which netlist it ran:\n$text"
+    }
+    if {$schematic} {
+        return "schematic"
+    }
+    if {$used eq "Extracted netlists"} {
+        return "extracted netlist"
+    }
+    error "$what: $cell has no layout, so signoff sim ran its schematic; give -schematic for that"
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    set schematic [char_schematic delay $argv]
     cd $root
 
     set command [list signoff sim signoff/npath_bpf.toml delay -j 4 --out build/char/delay \
@@ -364,17 +384,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         error "delay: signoff sim failed:\n$text"
     }
 
-    # signoff sim takes the schematic of a cell without a layout, and says so
-    if {![regexp {Not a sign-off\. (Schematic of|Extracted netlists)} $text - used]} {
-        error "delay: signoff sim did not say which netlist it ran:\n$text"
-    }
-    if {$schematic} {
-        set netlist "schematic"
-    } elseif {$used eq "Extracted netlists"} {
-        set netlist "extracted netlist"
-    } else {
-        error "delay: delay_cell has no layout, so signoff sim ran its schematic; give -schematic for that"
-    }
+    set netlist [char_netlist delay delay_cell $text $schematic]
 
     set commit [string trim [exec git rev-parse --short HEAD]]
     if {[exec git status --porcelain -- lib layout schematic benches] ne ""} {

@@ -327,14 +327,7 @@ proc core_report {results conditions corners commit netlist area commands} {
 # ------------------------------------------------------------------------------
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    set schematic 0
-    foreach option $argv {
-        if {$option eq "-schematic"} {
-            set schematic 1
-        } else {
-            error "usage: tclsh char/filter_core.tcl ?-schematic?"
-        }
-    }
+    set schematic [char_schematic filter_core $argv]
     cd $root
 
     set sim [list signoff sim signoff/npath_bpf.toml core -j 2 --out build/char/core \
@@ -353,17 +346,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         error "core: signoff sim failed:\n$text"
     }
 
-    # signoff sim takes the schematic of a cell without a layout, and says so
-    if {![regexp {Not a sign-off\. (Schematic of|Extracted netlists)} $text - used]} {
-        error "core: signoff sim did not say which netlist it ran:\n$text"
-    }
-    if {$schematic} {
-        set netlist "schematic"
-    } elseif {$used eq "Extracted netlists"} {
-        set netlist "extracted netlist"
-    } else {
-        error "core: filter_core has no layout, so signoff sim ran its schematic; give -schematic for that"
-    }
+    set netlist [char_netlist core filter_core $text $schematic]
     set commands [list [join $sim]]
 
     # Area from LVS. Other cells may fail it, so only the report counts.

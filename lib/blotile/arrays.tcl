@@ -102,6 +102,35 @@ proc blotile::route_match {table groups {tolerance 100}} {
 }
 
 # ------------------------------------------------------------------------------
+# Rows of units
+# ------------------------------------------------------------------------------
+
+# Draws count copies of a cell procedure (script, run in the caller) in a row
+# along x, gap nm apart, and fills between their tap strips, named key in
+# the port dicts, so the taps form one row. Returns the moved port dicts.
+proc blotile::unit_row {count gap key script} {
+    set start [mark]
+    set units {}
+    set x 0
+    for {set k 0} {$k < $count} {incr k} {
+        set ports [place $x 0 [list uplevel 1 $script]]
+        if {$k == 0} {
+            set box [bbox_since $start]
+            set pitch [expr {[lindex $box 2] - [lindex $box 0] + $gap}]
+        }
+        lappend units [moved $ports $x 0]
+        incr x $pitch
+    }
+    foreach left [lrange $units 0 end-1] right [lrange $units 1 end] {
+        lassign [lindex [dict get $left $key] 1] - y1 x1 y2
+        set x2 [lindex [dict get $right $key] 1 0]
+        rect ptap $x1 [expr {$y1 - [rn Cnt.c]}] $x2 [expr {$y2 + [rn Cnt.c]}]
+        rect metal1 $x1 $y1 $x2 $y2
+    }
+    return $units
+}
+
+# ------------------------------------------------------------------------------
 # Common centroid and dummy ring checks
 # ------------------------------------------------------------------------------
 
@@ -357,27 +386,11 @@ proc blotile::switch_bank {args} {
     require switch_bank {$strap >= [rn TM1.a]} "X strap of [um $strap] um under TM1.a" TM1.a
     require switch_bank {$gap >= [rn M1.b]} "gap of [um $gap] um under M1.b" M1.b
 
-    # Switches
+    # Switches on one tap row
     set start [mark]
-    set switches {}
-    set x 0
-    for {set k 0} {$k < $count} {incr k} {
-        set ports [place $x 0 {sw_nmos -w [dict get $p w] -l [dict get $p l] -nf [dict get $p nf]}]
-        if {$k == 0} {
-            set box [bbox_since $start]
-            set pitch [expr {[lindex $box 2] - [lindex $box 0] + $gap}]
-        }
-        lappend switches [moved $ports $x 0]
-        incr x $pitch
-    }
-
-    # Tap row between the switch taps
-    foreach left [lrange $switches 0 end-1] right [lrange $switches 1 end] {
-        lassign [lindex [dict get $left B] 1] - y1 x1 y2
-        set x2 [lindex [dict get $right B] 1 0]
-        rect ptap $x1 [expr {$y1 - [rn Cnt.c]}] $x2 [expr {$y2 + [rn Cnt.c]}]
-        rect metal1 $x1 $y1 $x2 $y2
-    }
+    set switches [unit_row $count $gap B {
+        sw_nmos -w [dict get $p w] -l [dict get $p l] -nf [dict get $p nf]
+    }]
 
     # X strap over the source straps, S pins over the drain straps
     variable cuts
@@ -460,26 +473,9 @@ proc blotile::res_array {args} {
     require res_array {$gap >= [rn Gat.b] + 2 * [rn EXTB.c]} \
         "gap of [um $gap] um under Gat.b with EXTB.c on both sides" EXTB.c
 
-    set start [mark]
-    set units {}
-    set x 0
-    for {set k 0} {$k < $count + 2} {incr k} {
-        set ports [place $x 0 {rppd_unit -w [dict get $p w] -l [dict get $p l]}]
-        if {$k == 0} {
-            set box [bbox_since $start]
-            set pitch [expr {[lindex $box 2] - [lindex $box 0] + $gap}]
-        }
-        lappend units [moved $ports $x 0]
-        incr x $pitch
-    }
-
-    # Substrate row between the unit taps
-    foreach left [lrange $units 0 end-1] right [lrange $units 1 end] {
-        lassign [lindex [dict get $left SUB] 1] - y1 x1 y2
-        set x2 [lindex [dict get $right SUB] 1 0]
-        rect ptap $x1 [expr {$y1 - [rn Cnt.c]}] $x2 [expr {$y2 + [rn Cnt.c]}]
-        rect metal1 $x1 $y1 $x2 $y2
-    }
+    set units [unit_row [expr {$count + 2}] $gap SUB {
+        rppd_unit -w [dict get $p w] -l [dict get $p l]
+    }]
     set row [lindex [dict get [lindex $units 0] SUB] 1]
     set row [list [lindex $row 0] [lindex $row 1] [lindex [dict get [lindex $units end] SUB] 1 2] [lindex $row 3]]
 

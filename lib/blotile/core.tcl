@@ -178,6 +178,11 @@ proc blotile::bbox {{layer *}} {
     if {[llength $found] == 0} {
         error "blotile: bbox: no shapes on '$layer'" {} {BLOTILE GEOMETRY}
     }
+    return [box_of $found]
+}
+
+# Bounding box of a non-empty list of shapes
+proc blotile::box_of {found} {
     lassign [lindex $found 0] - x1 y1 x2 y2
     foreach shape $found {
         lassign $shape - a1 b1 a2 b2
@@ -204,16 +209,8 @@ proc blotile::bbox_since {mark} {
     if {[llength $found] == 0} {
         error "blotile: bbox_since: nothing drawn since shape $mark" {} {BLOTILE GEOMETRY}
     }
-    lassign [lindex $found 0] - x1 y1 x2 y2
-    foreach shape $found {
-        lassign $shape - a1 b1 a2 b2
-        set x1 [expr {min($x1, $a1)}]
-        set y1 [expr {min($y1, $b1)}]
-        set x2 [expr {max($x2, $a2)}]
-        set y2 [expr {max($y2, $b2)}]
-    }
     lassign $origin dx dy
-    return [shifted [list $x1 $y1 $x2 $y2] [expr {-$dx}] [expr {-$dy}]]
+    return [shifted [box_of $found] [expr {-$dx}] [expr {-$dy}]]
 }
 
 proc blotile::labels {} {

@@ -196,3 +196,19 @@ check  delay_report_short {
 check  delay_report_third {
     string match {*tt * 80 *1.600*100, 300*} [delay_report_case {1.6 2.7 3.0}]
 } 1
+
+# ------------------------------------------------------------------------------
+# Options and the netlist that signoff sim ran
+# ------------------------------------------------------------------------------
+
+set char_extracted "delay tt: gain=1.6\nNot a sign-off. Extracted netlists of 1 cell."
+set char_schematic_text "delay tt: gain=1.6\nNot a sign-off. Schematic of delay_cell, which has no layout."
+
+check  char_no_option     {char_schematic delay {}} 0
+check  char_schematic     {char_schematic delay -schematic} 1
+fails  char_bad_option    {char_schematic delay -fast} NONE {usage: tclsh char/delay.tcl*}
+fails  char_two_options   {char_schematic delay {-schematic -schematic}} NONE {usage:*}
+check  char_extracted     {char_netlist delay delay_cell $char_extracted 0} {extracted netlist}
+check  char_asked_schematic {char_netlist delay delay_cell $char_schematic_text 1} schematic
+fails  char_fell_back     {char_netlist delay delay_cell $char_schematic_text 0} NONE {*delay_cell has no layout*}
+fails  char_unsaid        {char_netlist delay delay_cell "delay tt: gain=1.6" 0} NONE {*did not say which netlist*}
