@@ -244,7 +244,7 @@ proc blotile::mim_ring {box args} {
         }
         rect metal6 {*}$tab
 
-        # cuts keep MIM.c from the strip and TV1.d from the ledge's other edges
+        # cuts stand MIM.c off the strip and keep TV1.d inside the ledge
         lassign $tab tx1 ty1 tx2 ty2
         switch $side {
             bottom {set region [list [expr {$tx1 + $inset}] [expr {$ty1 + $inset}] [expr {$tx2 - $inset}] [expr {$ty2 - $m5}]]}
