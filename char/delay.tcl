@@ -190,14 +190,7 @@ proc delay_report {results conditions corners currents commit netlist} {
         pair. It is started from an initial condition and timed over 20 periods\
         after settling, and the delay of one cell is the period over 16. The\
         swing is the peak-to-peak voltage of one output of the ring."]
-    lappend lines {*}[delay_paragraph "The corners are listed in the following table."]
-    set rows {}
-    foreach corner $corners {
-        set entry [dict get $conditions $corner]
-        lappend rows [list $corner [dict get $entry process] \
-            [format %.2f [dict get $entry vdd]] [dict get $entry temp]]
-    }
-    lappend lines {*}[delay_table {Corner Process "VDD (V)" "Temp (C)"} $rows] ""
+    lappend lines {*}[char_corner_table $conditions $corners]
 
     # One table per corner
     lappend lines "" {*}[delay_heading "2. Results" =]
@@ -336,6 +329,19 @@ proc delay_read {file corner} {
 # ------------------------------------------------------------------------------
 # Run
 # ------------------------------------------------------------------------------
+
+# Sentence and table of the corners, from a dict of corner to process, vdd
+# and temp
+proc char_corner_table {conditions corners} {
+    set rows {}
+    foreach corner $corners {
+        set entry [dict get $conditions $corner]
+        lappend rows [list $corner [dict get $entry process] \
+            [format %.2f [dict get $entry vdd]] [dict get $entry temp]]
+    }
+    return [list {*}[delay_paragraph "The corners are listed in the following table."] \
+        {*}[delay_table {Corner Process "VDD (V)" "Temp (C)"} $rows] ""]
+}
 
 # 1 for -schematic, 0 for no option
 proc char_schematic {script options} {

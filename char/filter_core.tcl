@@ -189,8 +189,8 @@ proc core_report {results conditions corners commit netlist area commands} {
         The resistor, with a dummy unit tied to VSS at each end, lies right of\
         the bank and joins the X strap on TopMetal1. The switch sources (11 of\
         the 21 diffusion columns) face X, because both X and the path pins\
-        then stack up without crossing. Worked by hand from the drawn\
-        diffusion, the drain side would put about 6 fF less on node X."]
+        then stack up without crossing. The drawn diffusion areas and\
+        edges give about 6 fF less on node X for the drain side."]
     lappend lines {*}[delay_paragraph "The ports are listed in the following table."]
     lappend lines {*}[delay_table {Port Layer Description} {
         {VIN Metal1 "resistor input, DC at 0.30 V"}
@@ -217,14 +217,7 @@ proc core_report {results conditions corners commit netlist area commands} {
         channel of its switch, less the coupling from X to that path, which the\
         switch shorts. At 1 MHz, omega Ron C stays below 0.005 at every corner,\
         so the switch resistance lowers the reading by less than 0.003%."]
-    lappend lines {*}[delay_paragraph "The corners are listed in the following table."]
-    set rows {}
-    foreach corner $corners {
-        set entry [dict get $conditions $corner]
-        lappend rows [list $corner [dict get $entry process] \
-            [format %.2f [dict get $entry vdd]] [dict get $entry temp]]
-    }
-    lappend lines {*}[delay_table {Corner Process "VDD (V)" "Temp (C)"} $rows] ""
+    lappend lines {*}[char_corner_table $conditions $corners]
 
     # Resistance
     lappend lines "" {*}[delay_heading "3. Series resistance" =]

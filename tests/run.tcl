@@ -71,6 +71,11 @@ proc close_to {a b {tolerance 1e-9}} {
     return [expr {abs($a - $b) <= $tolerance * max(1.0, abs($b))}]
 }
 
+# Value within a relative tolerance of a reference, the tolerance excluded
+proc within {value reference tolerance} {
+    expr {abs($value / $reference - 1) < $tolerance}
+}
+
 set files [lsort [glob -nocomplain [file join $root tests unit *.test.tcl]]]
 if {[llength $files] == 0} {
     puts "FAIL  no test files under tests/unit"

@@ -87,10 +87,6 @@ fails  delay_range_stopped {
 # Gain against gm Rp, one ngspice run of the schematic at tt
 # ------------------------------------------------------------------------------
 
-proc delay_within {value reference tolerance} {
-    expr {abs($value / $reference - 1) < $tolerance}
-}
-
 proc delay_gain_case {} {
     global root env delay_number
     set folder [file join $root build tests delay_gain]
@@ -133,15 +129,15 @@ proc delay_gain_hand {} {
 }
 
 check  delay_gain_bias {
-    delay_within [delay_gain_figure itail_ua] 150 0.001
+    within [delay_gain_figure itail_ua] 150 0.001
 } 1
 check  delay_gain_against_gm_rp {
-    delay_within [delay_gain_figure gain] [delay_gain_hand] 0.2
+    within [delay_gain_figure gain] [delay_gain_hand] 0.2
 } 1
 check  delay_gain_catches_double {
     set gain [delay_gain_figure gain]
-    list [delay_within [expr {2 * $gain}] [delay_gain_hand] 0.2] \
-        [delay_within [expr {$gain / 2}] [delay_gain_hand] 0.2]
+    list [within [expr {2 * $gain}] [delay_gain_hand] 0.2] \
+        [within [expr {$gain / 2}] [delay_gain_hand] 0.2]
 } {0 0}
 
 # ------------------------------------------------------------------------------
@@ -160,7 +156,7 @@ check  delay_ring_second_measure {
         error "signoff sim failed: $text"
     }
     expr {[dict get $ring f_ring_mhz] > 0
-        && [delay_within [dict get $ring delay_ps] [dict get $ring delay2_ps] 0.05]}
+        && [within [dict get $ring delay_ps] [dict get $ring delay2_ps] 0.05]}
 } 1
 
 # ------------------------------------------------------------------------------

@@ -299,10 +299,6 @@ proc core_coupling_except {coupling nets} {
     return $sum
 }
 
-proc core_within {value reference tolerance} {
-    expr {abs($value / $reference - 1) <= $tolerance}
-}
-
 set core_case_netlist [file join $root tests cases filter_core x_net.spice]
 set core_case_text [read [set handle [open $core_case_netlist r]]]
 close $handle
@@ -346,9 +342,9 @@ fails  core_kit_section_missing {
 } {NONE} {*cornerCAP.lib has no line like*cap_nominal*}
 fails  core_kit_value_missing {core_kit_value "+ cjorbot = 1e-3" cjorsti} {NONE} {*no number for cjorsti*}
 
-check  core_within_edge {
-    list [core_within 1.0099 1.0 0.01] [core_within 1.0101 1.0 0.01] \
-        [core_within 0.9901 1.0 0.01] [core_within 0.9899 1.0 0.01]
+check  within_edge {
+    list [within 1.0099 1.0 0.01] [within 1.0101 1.0 0.01] \
+        [within 0.9901 1.0 0.01] [within 0.9899 1.0 0.01]
 } {1 0 1 0}
 
 # ------------------------------------------------------------------------------
@@ -445,9 +441,7 @@ proc core_sim_case {} {
     if {$failed} {
         error "signoff sim failed: $text"
     }
-    if {![string match "*Not a sign-off. Extracted netlists*" $text]} {
-        error "signoff sim did not run the extracted netlist: $text"
-    }
+    char_netlist core filter_core $text 0
     set netlist [file join $root $folder netlists filter_core.spice]
     if {![file exists $netlist]} {
         error "the extracted netlist $netlist is missing"
@@ -505,7 +499,7 @@ proc core_x_hand {} {
 check  core_paths_against_plates {
     set outside {}
     foreach path {0 1 2 3 4 5 6 7} {
-        if {![core_within [core_sim c${path}_pf] [core_path_hand $path] 0.01]} {
+        if {![within [core_sim c${path}_pf] [core_path_hand $path] 0.01]} {
             lappend outside $path
         }
     }
@@ -514,27 +508,27 @@ check  core_paths_against_plates {
 check  core_paths_catch_double {
     set hand [core_path_hand 0]
     set value [core_sim c0_pf]
-    list [core_within [expr {2 * $value}] $hand 0.01] [core_within [expr {$value / 2}] $hand 0.01]
+    list [within [expr {2 * $value}] $hand 0.01] [within [expr {$value / 2}] $hand 0.01]
 } {0 0}
 
 # The hand value leaves out only the model's field and depletion terms, far
 # below 1% at 10 mV.
 check  core_r_against_sheet {
-    core_within [core_sim r_ohm] [core_resistor_hand] 0.01
+    within [core_sim r_ohm] [core_resistor_hand] 0.01
 } 1
 check  core_r_catch_double {
     set value [core_sim r_ohm]
-    list [core_within [expr {2 * $value}] [core_resistor_hand] 0.01] \
-        [core_within [expr {$value / 2}] [core_resistor_hand] 0.01]
+    list [within [expr {2 * $value}] [core_resistor_hand] 0.01] \
+        [within [expr {$value / 2}] [core_resistor_hand] 0.01]
 } {0 0}
 
 check  core_x_against_junctions {
-    core_within [core_x_junctions] [core_x_hand] 0.10
+    within [core_x_junctions] [core_x_hand] 0.10
 } 1
 check  core_x_catch_double {
     set value [core_x_junctions]
-    list [core_within [expr {2 * $value}] [core_x_hand] 0.10] \
-        [core_within [expr {$value / 2}] [core_x_hand] 0.10]
+    list [within [expr {2 * $value}] [core_x_hand] 0.10] \
+        [within [expr {$value / 2}] [core_x_hand] 0.10]
 } {0 0}
 check  core_sim_paths_agree {
     core_check_paths tt [core_sim_all]
