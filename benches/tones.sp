@@ -9,6 +9,7 @@
 .param fo_mhz    = 400
 .param amplitude = 10m
 .param edge      = 30p
+.param gap       = 0
 .param rsource   = 50
 .param window_ns = 400
 .param settle_ns = 400
@@ -22,7 +23,7 @@
 .param far     = {floor(50e6 * window + 0.5)}
 .param start   = {ceil(settle_ns * 1e-9 / period) * period}
 .param stop    = {start + window}
-.param width   = {period / 8 - edge}
+.param width   = {period / 8 - edge - gap}
 
 * Short form: four tones on both sides of the clock, none the mirror
 * 2*Fo - f of another, and the two far tones. The lower far tone is moved in
@@ -62,15 +63,16 @@ Vt1    t1 cm dc 0 sin(0 {short} {f1})
 Vcm    cm 0 dc 0.30
 
 * Phase k is high for one eighth of the period from k/8 of it, timed at half
-* supply. Every phase starts one period late, so all switches are open in op.
-Vg0    g0 0 pulse(0 {vdd} {period + 0 * period / 8 - edge / 2} {edge} {edge} {width} {period})
-Vg1    g1 0 pulse(0 {vdd} {period + 1 * period / 8 - edge / 2} {edge} {edge} {width} {period})
-Vg2    g2 0 pulse(0 {vdd} {period + 2 * period / 8 - edge / 2} {edge} {edge} {width} {period})
-Vg3    g3 0 pulse(0 {vdd} {period + 3 * period / 8 - edge / 2} {edge} {edge} {width} {period})
-Vg4    g4 0 pulse(0 {vdd} {period + 4 * period / 8 - edge / 2} {edge} {edge} {width} {period})
-Vg5    g5 0 pulse(0 {vdd} {period + 5 * period / 8 - edge / 2} {edge} {edge} {width} {period})
-Vg6    g6 0 pulse(0 {vdd} {period + 6 * period / 8 - edge / 2} {edge} {edge} {width} {period})
-Vg7    g7 0 pulse(0 {vdd} {period + 7 * period / 8 - edge / 2} {edge} {edge} {width} {period})
+* supply, less the gap, which is split between both edges. Every phase starts
+* one period late, so all switches are open in op.
+Vg0    g0 0 pulse(0 {vdd} {period + 0 * period / 8 + (gap - edge) / 2} {edge} {edge} {width} {period})
+Vg1    g1 0 pulse(0 {vdd} {period + 1 * period / 8 + (gap - edge) / 2} {edge} {edge} {width} {period})
+Vg2    g2 0 pulse(0 {vdd} {period + 2 * period / 8 + (gap - edge) / 2} {edge} {edge} {width} {period})
+Vg3    g3 0 pulse(0 {vdd} {period + 3 * period / 8 + (gap - edge) / 2} {edge} {edge} {width} {period})
+Vg4    g4 0 pulse(0 {vdd} {period + 4 * period / 8 + (gap - edge) / 2} {edge} {edge} {width} {period})
+Vg5    g5 0 pulse(0 {vdd} {period + 5 * period / 8 + (gap - edge) / 2} {edge} {edge} {width} {period})
+Vg6    g6 0 pulse(0 {vdd} {period + 6 * period / 8 + (gap - edge) / 2} {edge} {edge} {width} {period})
+Vg7    g7 0 pulse(0 {vdd} {period + 7 * period / 8 + (gap - edge) / 2} {edge} {edge} {width} {period})
 
 * The path capacitors start at their DC level, the common mode of VIN.
 .ic v(xfc.c0)=0.30 v(xfc.c1)=0.30 v(xfc.c2)=0.30 v(xfc.c3)=0.30

@@ -4,8 +4,9 @@
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 
-# Table, paragraph and corner helpers
+# Table, paragraph and corner helpers, and the sizing model
 source [file join $root char delay.tcl]
+source [file join $root sizing size.tcl]
 
 set core_corners {tt ss_hot ff_cold}
 set core_paths   {c0_pf c1_pf c2_pf c3_pf c4_pf c5_pf c6_pf c7_pf}
@@ -19,6 +20,14 @@ set core_spread_aim   0.5
 
 set core_tones_fos     {300 400 500}
 set core_tones_figures {fo_mhz centre_mhz offset_pct il_db q rej_db rej_upper_db rej_lower_db q_err_pct}
+
+# Crossings of slow transistors with fast passives and the reverse, and the
+# gaps between phases, run on the first of them at the top of the range
+set core_crossings     {ss_hot_bcs ff_cold_wcs}
+set core_crossing_fos  {400 500}
+set core_gaps_ps       {10 20}
+set core_gap_corner    ss_hot_bcs
+set core_gap_fo        500
 
 # signoff sim prints five significant digits, so the mean and spread of the
 # printed path figures can differ from the deck's by this much.
@@ -93,12 +102,41 @@ proc core_tones_parse {text corners fos figures} {
     return $found
 }
 
+# Gap runs of signoff sim output at one corner and clock frequency, as a dict
+# of gap in ps to figures. The run without a gap comes from the crossings.
+proc core_gap_parse {text corner fo gaps figures} {
+    set found {}
+    foreach run [char_runs tones_core $text] {
+        lassign $run settings values
+        if {[dict get $settings corner] ne $corner || ![dict exists $settings gap]
+                || ![dict exists $settings fo_mhz] || [dict get $settings fo_mhz] != $fo} {
+            error "core: a gap run has settings '$settings', not $corner at $fo MHz with a gap"
+        }
+        set gap [expr {[sizing::value [dict get $settings gap] "gap of a tones run"] * 1e12}]
+        set gap [format %g [expr {round($gap * 1000) / 1000.0}]]
+        if {[dict exists $found $gap]} {
+            error "core: two gap runs of $gap ps"
+        }
+        dict set found $gap $values
+    }
+    foreach gap $gaps {
+        if {![dict exists $found [format %g $gap]]} {
+            error "core: no gap run of $gap ps"
+        }
+        foreach figure $figures {
+            if {![dict exists $found [format %g $gap] $figure]} {
+                error "core: no $figure in the gap run of $gap ps"
+            }
+        }
+    }
+    return $found
+}
+
 # Side of the clock on which the fitted centres lie, in words
-proc core_centre_side {tones corners} {
-    global core_tones_fos
+proc core_centre_side {tones corners fos} {
     set above {}
     foreach corner $corners {
-        foreach fo $core_tones_fos {
+        foreach fo $fos {
             if {[dict get $tones $corner $fo centre_mhz] > $fo} {
                 lappend above "$corner at $fo MHz"
             }
@@ -262,8 +300,38 @@ proc core_failing {results corners figure test} {
 # Report
 # ------------------------------------------------------------------------------
 
-proc core_report {results tones specs conditions corners commit netlist area commands} {
+# Table of tones figures at each corner and clock frequency
+proc core_tones_table {tones corners fos} {
+    set rows {}
+    foreach corner $corners {
+        foreach fo $fos {
+            set figures [dict get $tones $corner $fo]
+            lappend rows [list $corner $fo \
+                [format %.3f [dict get $figures offset_pct]] \
+                [format %.2f [dict get $figures il_db]] \
+                [format %.1f [dict get $figures q]] \
+                [format %.2f [dict get $figures rej_upper_db]] \
+                [format %.2f [dict get $figures rej_lower_db]] \
+                [format %.1f [dict get $figures q_err_pct]]]
+        }
+    }
+    delay_table {Corner "Fo (MHz)" "Offset (%)" "Loss (dB)" Q \
+        "Rej. above (dB)" "Rej. below (dB)" "Q error (%)"} $rows
+}
+
+# Paragraph on the rows that a set of tones runs meets or misses
+proc core_tones_verdict {tones corners fos specs what} {
+    set misses [core_tones_misses $tones $corners $fos $specs]
+    if {[llength $misses] == 0} {
+        return [delay_paragraph "Every figure meets its row of the specification\
+            $what. The clocks are ideal, so this holds the signal path alone."]
+    }
+    delay_paragraph "The following figures miss their rows: [join $misses {, }]."
+}
+
+proc core_report {results tones crossings gaps model specs conditions corners commit netlist area commands} {
     global core_paths core_port_load_ff core_cx_limit_ff core_spread_aim core_tones_fos
+    global core_crossings core_crossing_fos core_gap_corner core_gap_fo
     set title "filter_core characterisation"
     set rule [string repeat = [string length $title]]
     set lines [list \
@@ -423,39 +491,64 @@ proc core_report {results tones specs conditions corners commit netlist area com
         the band between the half-power points. Rejection is the peak gain over\
         the gain at Fo + 50 MHz and at one bin inside Fo - 50 MHz, whichever is\
         less, because Fo - 50 MHz is the mirror of Fo + 50 MHz. The offset is\
-        a magnitude, and [core_centre_side $tones $corners]. The Q error is the\
+        a magnitude, and [core_centre_side $tones $corners $core_tones_fos]. The Q error is the\
         change of Q for 1% of amplitude error on each fitted tone, summed as a\
         root sum of squares."]
     lappend lines {*}[delay_paragraph "The figures at each corner and clock\
         frequency are listed in the following table."]
+    lappend lines {*}[core_tones_table $tones $corners $core_tones_fos] ""
+    lappend lines {*}[core_tones_verdict $tones $corners $core_tones_fos $specs \
+        "at every corner and clock frequency: loss, rejection and centre offset\
+        at 300, 400 and 500 MHz, and Q at 400 MHz"]
+
+    # Crossings
+    lappend lines "" {*}[delay_heading "7. Response at the crossings" =]
+    lappend lines {*}[delay_paragraph "The rejection is least where slow\
+        transistors meet fast passives (ss_hot_bcs: ss at 125 C and 1.14 V with\
+        bcs rppd and cmim), because Ron is high against a low R. The loss is\
+        greatest where fast transistors meet slow passives (ff_cold_wcs), whose\
+        high R and C narrow the band against the pull of node X. The same bench\
+        with no gap between phases gives the figures at these crossings in the\
+        following table, and [core_centre_side $crossings $core_crossings $core_crossing_fos]."]
+    lappend lines {*}[core_tones_table $crossings $core_crossings $core_crossing_fos] ""
+    lappend lines {*}[core_tones_verdict $crossings $core_crossings $core_crossing_fos $specs \
+        "at both crossings at 400 and 500 MHz"]
+
+    # Gaps
+    lappend lines "" {*}[delay_heading "8. Gap between phases" =]
+    lappend lines {*}[delay_paragraph "The phases of the command circuit are\
+        designed with a gap at half supply, so that no two switches conduct at\
+        once. Bench ``tones_core`` narrows every pulse by the gap at half\
+        supply, half at each edge. With no switch on, node X charges through R\
+        alone, and its charge is dumped into the next path. This feeds some of\
+        the input past the paths, which costs rejection, while the shorter\
+        conduction lowers the loss and raises Q."]
+    lappend lines {*}[delay_paragraph "The sizing script\
+        (sizing/size.tcl) models the core with linear switches of the measured\
+        Ron, the measured R, C and Cx, and the port load, each switch on for\
+        the slot less the gap and less the conduction lost on the two 30 ps\
+        edges (the edge share of the leaf characterisation). The bench and the\
+        model at $core_gap_corner and $core_gap_fo MHz are given in the\
+        following table."]
     set rows {}
-    foreach corner $corners {
-        foreach fo $core_tones_fos {
-            set figures [dict get $tones $corner $fo]
-            lappend rows [list $corner $fo \
-                [format %.3f [dict get $figures offset_pct]] \
-                [format %.2f [dict get $figures il_db]] \
-                [format %.1f [dict get $figures q]] \
-                [format %.2f [dict get $figures rej_upper_db]] \
-                [format %.2f [dict get $figures rej_lower_db]] \
-                [format %.1f [dict get $figures q_err_pct]]]
-        }
+    foreach gap [lsort -real [dict keys $gaps]] {
+        set measured [dict get $gaps $gap]
+        set predicted [dict get $model $gap]
+        lappend rows [list $gap \
+            [format %.2f [dict get $measured il_db]] [format %.2f [dict get $predicted il_db]] \
+            [format %.1f [dict get $measured q]] \
+            [format %.2f [dict get $measured rej_db]] [format %.2f [dict get $predicted rej_db]]]
     }
-    lappend lines {*}[delay_table {Corner "Fo (MHz)" "Offset (%)" "Loss (dB)" Q \
-        "Rej. above (dB)" "Rej. below (dB)" "Q error (%)"} $rows] ""
-    set misses [core_tones_misses $tones $corners $core_tones_fos $specs]
-    if {[llength $misses] == 0} {
-        lappend lines {*}[delay_paragraph "Every figure meets its row of the\
-            specification at every corner and clock frequency: loss, rejection\
-            and centre offset at 300, 400 and 500 MHz, and Q at 400 MHz. The\
-            clocks are ideal, so this holds the signal path alone."]
-    } else {
-        lappend lines {*}[delay_paragraph "The following figures miss their rows:\
-            [join $misses {, }]."]
-    }
+    lappend lines {*}[delay_table {"Gap (ps)" "Loss (dB)" "Model (dB)" Q \
+        "Rejection (dB)" "Model (dB)"} $rows] ""
+    set widest [lindex [lsort -real [dict keys $gaps]] end]
+    set cost [expr {[dict get $gaps 0 rej_db] - [dict get $gaps $widest rej_db]}]
+    set predicted [expr {[dict get $model 0 rej_db] - [dict get $model $widest rej_db]}]
+    lappend lines {*}[delay_paragraph "A gap of $widest ps costs [format %.2f $cost]\
+        dB of rejection on the bench and [format %.2f $predicted] dB in the model."]
 
     # Area
-    lappend lines "" {*}[delay_heading "7. Area" =]
+    lappend lines "" {*}[delay_heading "9. Area" =]
     if {$area eq {}} {
         lappend lines {*}[delay_paragraph "No area is given, because the figures\
             come from the schematic."]
@@ -466,7 +559,7 @@ proc core_report {results tones specs conditions corners commit netlist area com
     }
 
     # Run
-    lappend lines {*}[char_run_section "8. Run" $commit $commands]
+    lappend lines {*}[char_run_section "10. Run" $commit $commands]
     return [join $lines \n]\n
 }
 
@@ -508,7 +601,44 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         error "core: signoff sim of tones_core failed:\n$text"
     }
     lappend commands [join $sim]
-    source [file join $root sizing size.tcl]
+
+    # Crossings, and the gaps at the first of them
+    set sim [list signoff sim signoff/crossings.toml tones_core -j 4 --out build/char/tones_crossings \
+        --corner [join $core_crossings ,] --at fo_mhz=[join $core_crossing_fos ,]]
+    if {$schematic} {
+        lappend sim --schematic
+    }
+    set failed [catch {exec {*}$sim 2>@1} text]
+    set crossings [core_tones_parse $text $core_crossings $core_crossing_fos $core_tones_figures]
+    if {$failed} {
+        error "core: signoff sim of tones_core at the crossings failed:\n$text"
+    }
+    lappend commands [join $sim]
+
+    set seconds [lmap gap $core_gaps_ps {format %g [expr {$gap * 1e-12}]}]
+    set sim [list signoff sim signoff/crossings.toml tones_core -j [llength $core_gaps_ps] \
+        --out build/char/tones_gaps --corner $core_gap_corner --at fo_mhz=$core_gap_fo \
+        --at gap=[join $seconds ,]]
+    if {$schematic} {
+        lappend sim --schematic
+    }
+    set failed [catch {exec {*}$sim 2>@1} text]
+    set gaps [core_gap_parse $text $core_gap_corner $core_gap_fo $core_gaps_ps $core_tones_figures]
+    if {$failed} {
+        error "core: signoff sim of the gap runs failed:\n$text"
+    }
+    dict set gaps 0 [dict get $crossings $core_gap_corner $core_gap_fo]
+    lappend commands [join $sim]
+
+    # The sizing model of the drawn core at the same points, from the leaf
+    # characterisation
+    set inputs [sizing::read_inputs]
+    set model {}
+    foreach gap [dict keys $gaps] {
+        lassign [sizing::corner $inputs $core_gap_corner [dict get $inputs tt r] \
+            [dict get $inputs tt c] [dict get $inputs width] $gap] r ron c cx edges
+        dict set model $gap [sizing::response $r $ron $c $cx [expr {$core_gap_fo * 1e6}] $edges]
+    }
     set specs [sizing::read_specs [file join signoff npath_bpf.limits.toml]]
 
     # Area from LVS. Other cells may fail it, so only the report counts.
@@ -527,11 +657,12 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     }
 
     set commit [string trim [exec git rev-parse --short HEAD]]
-    if {[exec git status --porcelain -- lib layout schematic benches] ne ""} {
+    if {[exec git status --porcelain -- lib layout schematic benches signoff] ne ""} {
         append commit " with uncommitted changes"
     }
     set conditions [delay_conditions [file join signoff npath_bpf.limits.toml] $core_corners]
-    set text [core_report $results $tones $specs $conditions $core_corners $commit $netlist $area $commands]
+    set text [core_report $results $tones $crossings $gaps $model $specs $conditions $core_corners \
+        $commit $netlist $area $commands]
     set handle [open [file join doc filter_core.rst] w]
     puts -nonewline $handle $text
     close $handle

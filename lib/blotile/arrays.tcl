@@ -296,7 +296,7 @@ proc blotile::cap_slot {column row} {
 # Both halves of path k end as Metal4 pins C<k> on the bottom edge.
 # Returns a dict of the ports, the halves' MIM boxes, the ring and the core.
 proc blotile::cap_array {args} {
-    set p [params cap_array {w 55.5 l 75.0 gap 2.0 track 3.0 strip 4.0} $args]
+    set p [params cap_array {w 47.6 l 60.0 gap 2.0 track 3.0 strip 4.0} $args]
     set w     [nm [dict get $p w]]
     set l     [nm [dict get $p l]]
     set gap   [nm [dict get $p gap]]
@@ -470,7 +470,7 @@ proc blotile::switch_bank {args} {
 # count rppd_unit in series along x between two dummy units, whose heads are
 # tied to the substrate row. Returns the port dict (VIN, X, VSS).
 proc blotile::res_array {args} {
-    set p [params res_array {w 4.0 l 3.6 count 2 gap 1.0} $args]
+    set p [params res_array {w 4.0 l 5.905 count 2 gap 1.0} $args]
     set count [dict get $p count]
     set gap   [nm [dict get $p gap]]
     require res_array {$gap >= [rn Gat.b] + 2 * [rn EXTB.c]} \

@@ -90,11 +90,13 @@ check  slots_distinct   {
 # Common centroid
 # ------------------------------------------------------------------------------
 
-# The core of the default array is 301.52 um x 306 um.
+# The core of the default array is 4 x 47.6 um of halves, two channels of
+# 9 x 1.64 um + 8 x 3 um and a 2 um gap wide (269.92 um), and 4 x 60 um and
+# three 2 um gaps high (246 um).
 check  centroid_shared  {
     blotile::cap_array
     lsort -unique [dict values [blotile::common_centroid [blotile::shapes mimcap] [blotile::labels] [path_nets]]]
-} {{150760.0 153000.0}}
+} {{134960.0 123000.0}}
 
 # Halves of two paths exchanged, once with the reference path among them
 check  centroid_swapped {

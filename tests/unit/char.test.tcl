@@ -3,21 +3,63 @@
 # ==============================================================================
 
 source [file join $root char leaf.tcl]
+source [file join $root measure tones.tcl]
 
 # ------------------------------------------------------------------------------
 # Parsing of signoff sim output
 # ------------------------------------------------------------------------------
 
-check  leaf_parse_good   {
-    leaf_parse tt "leaf tt: ron_ohm=28.36, res_ohm=250.8, cap_pf=6.7762\nNot a sign-off." {ron_ohm res_ohm cap_pf}
-} {ron_ohm 28.36 res_ohm 250.8 cap_pf 6.7762}
-check  leaf_parse_corner {
-    leaf_parse ss_hot "leaf tt: ron_ohm=1, res_ohm=2, cap_pf=3\nleaf ss_hot: ron_ohm=4, res_ohm=5, cap_pf=6" {ron_ohm res_ohm cap_pf}
-} {ron_ohm 4 res_ohm 5 cap_pf 6}
-fails  leaf_parse_garbled {leaf_parse tt "leaf tt: ron_ohm=2x8, res_ohm=250.8, cap_pf=6.7" {ron_ohm}} {NONE} {*unreadable figure*}
-fails  leaf_parse_missing {leaf_parse tt "leaf tt: ron_ohm=28.36, res_ohm=250.8" {ron_ohm res_ohm cap_pf}} {NONE} {*no cap_pf at tt*}
-fails  leaf_parse_empty   {leaf_parse tt "" {ron_ohm}} {NONE} {*no ron_ohm at tt*}
-fails  leaf_read_missing  {leaf_read [file join $root doc leaf_char.rst] sf} {NONE} {*no row for sf*}
+set leaf_sample "leaf tt: ron_ohm=38.02, edge_share=0.34\nleaf ss_hot: ron_ohm=57.2, edge_share=0.345\nNot a sign-off."
+
+check  leaf_parse_good {
+    leaf_parse leaf $leaf_sample {tt ss_hot} {ron_ohm edge_share}
+} {tt {ron_ohm 38.02 edge_share 0.34} ss_hot {ron_ohm 57.2 edge_share 0.345}}
+check  leaf_parse_other_bench {
+    dict get [leaf_parse core "core tt: r_ohm=800.4\nleaf tt: r_ohm=1" tt r_ohm] tt r_ohm
+} 800.4
+fails  leaf_parse_garbled {
+    leaf_parse leaf "leaf tt: ron_ohm=2x8, edge_share=0.34" tt {ron_ohm}
+} {NONE} {*unreadable figure*ron_ohm=2x8*}
+foreach {leaf_name leaf_value} {nan nan inf inf hex 0x10} {
+    fails  leaf_parse_$leaf_name "leaf_parse leaf {leaf tt: ron_ohm=$leaf_value} tt ron_ohm" \
+        {NONE} {*unreadable figure*}
+}
+fails  leaf_parse_missing {
+    leaf_parse leaf "leaf tt: ron_ohm=38.02" tt {ron_ohm edge_share}
+} {NONE} {*no edge_share at tt*}
+fails  leaf_parse_no_corner {
+    leaf_parse leaf $leaf_sample {tt ss_hot_bcs} {ron_ohm}
+} {NONE} {*no run at ss_hot_bcs*}
+fails  leaf_parse_twice {
+    leaf_parse leaf "leaf tt: ron_ohm=1\nleaf tt: ron_ohm=2" tt {ron_ohm}
+} {NONE} {*two runs at tt*}
+fails  leaf_parse_settings {
+    leaf_parse leaf "leaf tt fo_mhz=400: ron_ohm=1" tt {ron_ohm}
+} {NONE} {*settings*}
+fails  leaf_parse_empty {leaf_parse leaf "" tt {ron_ohm}} {NONE} {*no run at tt*}
+fails  leaf_read_missing {leaf_read [file join $root doc leaf_char.rst] sf} {NONE} {*no row for sf*}
+
+# ------------------------------------------------------------------------------
+# Report
+# ------------------------------------------------------------------------------
+
+# Every corner of the run is a row, in the order given, and reads back
+check  leaf_table_round_trip {
+    set results {}
+    set conditions {}
+    foreach {corner value} {tt 1.5 ss_hot_bcs 2.5} {
+        foreach {column figure form} $leaf_columns {
+            dict set results $corner $figure $value
+        }
+        dict set conditions $corner [dict create process ss vdd 1.14 temp 125 res bcs cap bcs]
+    }
+    set path [file join $root build tests leaf_table.rst]
+    file mkdir [file dirname $path]
+    set handle [open $path w]
+    puts -nonewline $handle [leaf_table $results {ss_hot_bcs tt} $conditions abc123 {command}]
+    close $handle
+    list [dict get [leaf_read $path tt] ron_ohm] [dict get [leaf_read $path ss_hot_bcs] cx_ff]
+} {1.5 2.5}
 
 # ------------------------------------------------------------------------------
 # Committed figures at tt against hand values and a second simulation
@@ -39,9 +81,8 @@ check  leaf_cap_hand {
 } 1
 
 # sw_nmos: the extracted switch against the plain device in ngspice
-source [file join $root measure tones.tcl]
 check  leaf_ron_second_sim {
-    set handle [open [file join $root tests cases ron ron.sp] r]
+    set handle [open [file join $root tests cases leaf ron.sp] r]
     set deck [read $handle]
     close $handle
     set text [tones::ngspice [file join $root build tests ron] $deck]
@@ -49,4 +90,27 @@ check  leaf_ron_second_sim {
         error "no ron_ohm in the ngspice output"
     }
     expr {abs([dict get $leaf_tt ron_ohm] / $plain - 1) < 0.05}
+} 1
+
+# The edge share of the plain device from a slow gate ramp in a transient,
+# and its gate charge from the small-signal gate capacitance summed over the
+# gate level. Both differ in method from bench leaf, which sweeps the gate
+# in DC and integrates the gate current of a 1 ns ramp. The extracted
+# switch carries about 13% more gate charge in its wiring.
+set leaf_edge_run [tones::ngspice [file join $root build tests edge] \
+    [read [set leaf_handle [open [file join $root tests cases leaf edge.sp] r]]][close $leaf_handle]]
+
+proc leaf_edge_figure {name} {
+    global leaf_edge_run
+    if {![regexp -line "^$name = (\\S+)\$" $leaf_edge_run - value]} {
+        error "no $name in the ngspice output"
+    }
+    return $value
+}
+
+check  leaf_edge_second_sim {
+    expr {abs([dict get $leaf_tt edge_share] / [leaf_edge_figure edge_share] - 1) < 0.03}
+} 1
+check  leaf_gate_second_sim {
+    expr {abs([dict get $leaf_tt gate_fc] / [leaf_edge_figure gate_fc] - 1) < 0.2}
 } 1

@@ -138,12 +138,12 @@ fails  core_area_no_item {
 # Report from made-up figures
 # ------------------------------------------------------------------------------
 
-# Tones figures of every run, the loss at ss_hot and 500 MHz given
-proc core_tones_case {loss} {
-    global core_tones_fos core_tones_figures
+# Tones figures of every run, the loss at the last corner and 500 MHz given
+proc core_tones_case {loss {corners {tt ss_hot}} {fos {300 400 500}}} {
+    global core_tones_figures
     set tones {}
-    foreach corner {tt ss_hot} {
-        foreach fo $core_tones_fos {
+    foreach corner $corners {
+        foreach fo $fos {
             foreach figure $core_tones_figures {
                 dict set tones $corner $fo $figure 1.0
             }
@@ -153,8 +153,17 @@ proc core_tones_case {loss} {
             dict set tones $corner $fo centre_mhz [expr {$fo - 1.0}]
         }
     }
-    dict set tones ss_hot 500 il_db $loss
+    dict set tones [lindex $corners end] 500 il_db $loss
     return $tones
+}
+
+# Gap runs and their model, with the rejection at each gap given
+proc core_gap_case {rejections} {
+    set gaps {}
+    foreach gap {0 10 20} rejection $rejections {
+        dict set gaps $gap [dict create il_db 2.3 q 62.0 rej_db $rejection]
+    }
+    return $gaps
 }
 
 set core_specs {
@@ -164,7 +173,7 @@ set core_specs {
     centre_offset {max 1.0} q {min 40.0 fo_mhz 400.0}
 }
 
-proc core_report_case {cx spread {loss 2.5}} {
+proc core_report_case {cx spread {loss 2.5} {crossing_loss 2.8}} {
     global core_figures core_specs
     set results {}
     foreach corner {tt ss_hot} {
@@ -178,8 +187,10 @@ proc core_report_case {cx spread {loss 2.5}} {
     }
     dict set results ss_hot cx_ff [expr {$cx + 1}]
     set conditions {tt {process tt vdd 1.2 temp 27} ss_hot {process ss vdd 1.14 temp 125}}
-    return [core_report $results [core_tones_case $loss] $core_specs $conditions {tt ss_hot} \
-        abc1234 "extracted netlist" 81234.5 \
+    set crossings [core_tones_case $crossing_loss {ss_hot_bcs ff_cold_wcs} {400 500}]
+    return [core_report $results [core_tones_case $loss] $crossings \
+        [core_gap_case {17.1 16.6 16.2}] [core_gap_case {17.2 16.7 16.25}] \
+        $core_specs $conditions {tt ss_hot} abc1234 "extracted netlist" 81234.5 \
         {"signoff sim signoff/npath_bpf.toml core"}]
 }
 
@@ -200,8 +211,51 @@ check  core_centre_below {
 check  core_centre_above {
     set tones [core_tones_case 2.5]
     dict set tones ss_hot 300 centre_mhz 300.001
-    core_centre_side $tones {tt ss_hot}
+    core_centre_side $tones {tt ss_hot} {300 400 500}
 } {the centre lies above the clock at ss_hot at 300 MHz}
+check  core_centre_above_crossing {
+    set tones [core_tones_case 2.5 {ss_hot_bcs ff_cold_wcs} {400 500}]
+    dict set tones ff_cold_wcs 500 centre_mhz 500.2
+    core_centre_side $tones {ss_hot_bcs ff_cold_wcs} {400 500}
+} {the centre lies above the clock at ff_cold_wcs at 500 MHz}
+check  core_report_crossing_miss {
+    string match "*miss their rows: insertion_loss_500 at ff_cold_wcs (4.001).*" \
+        [string map {\n " "} [core_report_case 39.0 0.1 2.5 4.001]]
+} 1
+check  core_report_gaps {
+    set text [string map {\n " "} [core_report_case 39.0 0.1]]
+    list [string match "*A gap of 20 ps costs 0.90 dB of rejection on the bench and 0.95 dB in the model.*" $text] \
+        [string match "*10        2.30       2.30        62.0  16.60           16.70*" $text]
+} {1 1}
+
+# ------------------------------------------------------------------------------
+# Gap runs
+# ------------------------------------------------------------------------------
+
+set core_gap_lines "tones_core ss_hot_bcs fo_mhz=500.0 gap=1e-11: il_db=2.2, q=63, rej_db=16.7
+tones_core ss_hot_bcs fo_mhz=500.0 gap=2e-11: il_db=2.1, q=64, rej_db=16.2"
+check  core_gap_parse_good {
+    set gaps [core_gap_parse $core_gap_lines ss_hot_bcs 500 {10 20} {rej_db q}]
+    list [dict keys $gaps] [dict get $gaps 20 rej_db]
+} {{10 20} 16.2}
+fails  core_gap_parse_missing {
+    core_gap_parse $core_gap_lines ss_hot_bcs 500 {10 20 30} {rej_db}
+} {NONE} {*no gap run of 30 ps*}
+fails  core_gap_parse_figure {
+    core_gap_parse $core_gap_lines ss_hot_bcs 500 {10 20} {rej_db il_err_db}
+} {NONE} {*no il_err_db in the gap run of 10 ps*}
+fails  core_gap_parse_twice {
+    core_gap_parse "$core_gap_lines\n[lindex [split $core_gap_lines \n] 0]" ss_hot_bcs 500 {10 20} {rej_db}
+} {NONE} {*two gap runs of 10 ps*}
+fails  core_gap_parse_corner {
+    core_gap_parse [string map {ss_hot_bcs tt} $core_gap_lines] ss_hot_bcs 500 {10 20} {rej_db}
+} {NONE} {*not ss_hot_bcs at 500 MHz with a gap*}
+fails  core_gap_parse_no_gap {
+    core_gap_parse "tones_core ss_hot_bcs fo_mhz=500.0: rej_db=17.1" ss_hot_bcs 500 {10} {rej_db}
+} {NONE} {*not ss_hot_bcs at 500 MHz with a gap*}
+fails  core_gap_parse_garbled {
+    core_gap_parse "tones_core ss_hot_bcs fo_mhz=500.0 gap=1e-1x: rej_db=17.1" ss_hot_bcs 500 {10} {rej_db}
+} {NONE} {*gap of a tones run is '1e-1x', not a number*}
 check  core_report_tones_miss {
     string match "*miss their rows: insertion_loss_500 at ss_hot (4.001).*" [core_report_case 39.0 0.1 4.001]
 } 1
@@ -489,10 +543,12 @@ proc core_junction_hand {junctions reverse} {
     expr {$total * 1e15}
 }
 
-# The hand values at the kit's typical corner for halves of 55.5 um x 75 um
-# and units of 4 um x 3.6 um: 12.5084 pF, 501.6 Ohm
-check  core_plates_hand_value   {close_to [core_plates_hand] 12.5084 1e-5} 1
-check  core_resistor_hand_value {close_to [core_resistor_hand] 501.6 1e-4} 1
+# The hand values at the kit's typical corner for halves of 47.6 um x 60 um
+# and units of 4 um x 5.905 um:
+#   2 (1.5 fF/um2 x 2856 um2 + 0.04 fF/um x 215.2 um) = 8.585216 pF
+#   2 (260 Ohm x 5.905 / 4.012 + 2 x 35 Ohm um / 4 um) = 800.354 Ohm
+check  core_plates_hand_value   {close_to [core_plates_hand] 8.585216 1e-5} 1
+check  core_resistor_hand_value {close_to [core_resistor_hand] 800.354 1e-5} 1
 
 # ------------------------------------------------------------------------------
 # One signoff sim of the extracted filter_core at tt

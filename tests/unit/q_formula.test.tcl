@@ -40,7 +40,7 @@ proc q_formula_ron {} {
 }
 
 proc q_formula_design {} {
-    sizing::search [sizing::read_inputs]
+    dict get [sizing::search [sizing::read_inputs]] chosen
 }
 
 # The gains are taken against vin at the pin, so the 50 Ohm source does not
