@@ -567,6 +567,16 @@ proc core_report {results tones crossings gaps model specs conditions corners co
 # Run
 # ------------------------------------------------------------------------------
 
+# Runs signoff sim, on the schematic where asked, and returns whether it
+# failed, its output and the command in words
+proc core_signoff {command schematic} {
+    if {$schematic} {
+        lappend command --schematic
+    }
+    set failed [catch {exec {*}$command 2>@1} text]
+    list $failed $text [join $command]
+}
+
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     set schematic [char_schematic filter_core $argv]
     cd $root
@@ -590,45 +600,35 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     set netlist [char_netlist core filter_core $text $schematic]
     set commands [list [join $sim]]
 
-    set sim [list signoff sim signoff/npath_bpf.toml tones_core -j 3 --out build/char/tones \
-        --corner [join $core_corners ,] --at fo_mhz=[join $core_tones_fos ,]]
-    if {$schematic} {
-        lappend sim --schematic
-    }
-    set failed [catch {exec {*}$sim 2>@1} text]
+    lassign [core_signoff [list signoff sim signoff/npath_bpf.toml tones_core -j 3 \
+        --out build/char/tones --corner [join $core_corners ,] \
+        --at fo_mhz=[join $core_tones_fos ,]] $schematic] failed text command
     set tones [core_tones_parse $text $core_corners $core_tones_fos $core_tones_figures]
     if {$failed} {
         error "core: signoff sim of tones_core failed:\n$text"
     }
-    lappend commands [join $sim]
+    lappend commands $command
 
     # Crossings, and the gaps at the first of them
-    set sim [list signoff sim signoff/crossings.toml tones_core -j 4 --out build/char/tones_crossings \
-        --corner [join $core_crossings ,] --at fo_mhz=[join $core_crossing_fos ,]]
-    if {$schematic} {
-        lappend sim --schematic
-    }
-    set failed [catch {exec {*}$sim 2>@1} text]
+    lassign [core_signoff [list signoff sim signoff/crossings.toml tones_core -j 4 \
+        --out build/char/tones_crossings --corner [join $core_crossings ,] \
+        --at fo_mhz=[join $core_crossing_fos ,]] $schematic] failed text command
     set crossings [core_tones_parse $text $core_crossings $core_crossing_fos $core_tones_figures]
     if {$failed} {
         error "core: signoff sim of tones_core at the crossings failed:\n$text"
     }
-    lappend commands [join $sim]
+    lappend commands $command
 
     set seconds [lmap gap $core_gaps_ps {format %g [expr {$gap * 1e-12}]}]
-    set sim [list signoff sim signoff/crossings.toml tones_core -j [llength $core_gaps_ps] \
-        --out build/char/tones_gaps --corner $core_gap_corner --at fo_mhz=$core_gap_fo \
-        --at gap=[join $seconds ,]]
-    if {$schematic} {
-        lappend sim --schematic
-    }
-    set failed [catch {exec {*}$sim 2>@1} text]
+    lassign [core_signoff [list signoff sim signoff/crossings.toml tones_core \
+        -j [llength $core_gaps_ps] --out build/char/tones_gaps --corner $core_gap_corner \
+        --at fo_mhz=$core_gap_fo --at gap=[join $seconds ,]] $schematic] failed text command
     set gaps [core_gap_parse $text $core_gap_corner $core_gap_fo $core_gaps_ps $core_tones_figures]
     if {$failed} {
         error "core: signoff sim of the gap runs failed:\n$text"
     }
     dict set gaps 0 [dict get $crossings $core_gap_corner $core_gap_fo]
-    lappend commands [join $sim]
+    lappend commands $command
 
     # The sizing model of the drawn core at the same points, from the leaf
     # characterisation
@@ -657,7 +657,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     }
 
     set commit [string trim [exec git rev-parse --short HEAD]]
-    if {[exec git status --porcelain -- lib layout schematic benches signoff] ne ""} {
+    if {[exec git status --porcelain -- lib layout schematic benches {signoff/*.toml}] ne ""} {
         append commit " with uncommitted changes"
     }
     set conditions [delay_conditions [file join signoff npath_bpf.limits.toml] $core_corners]

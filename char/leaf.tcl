@@ -161,7 +161,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     }
 
     set commit [string trim [exec git rev-parse --short HEAD]]
-    if {[exec git status --porcelain -- lib layout schematic benches signoff] ne ""} {
+    if {[exec git status --porcelain -- lib layout schematic benches {signoff/*.toml}] ne ""} {
         append commit " with uncommitted changes"
     }
     set text [leaf_table $results $corners $conditions $commit $commands]

@@ -35,7 +35,7 @@ The same, fingers merged (ng = 20)          8          9.2          10.7
 ==========================================  =========  ===========  ===========
 
 The first line is the netlist of commit 4fea294 and the last that of commit
-785da0e, which is signed off today. The merged netlist was written by a
+785da0e, whose sign-off ended SIGNOFF OPEN. The merged netlist was written by a
 scratch script for this measurement only. A repeat of the first line gave
 79.1 ms per ns. Halving the step costs 16% to 50% more, because the solver's
 own steps at the 30 ps clock edges set much of the pace.

@@ -41,19 +41,21 @@ its bench exists.
        ss_hot). The sizing script takes Ron at ss_hot and the whole of Cx.
        Loss and rejection are read at the fitted centre, and the
        centre_offset row bounds the centre against the clock.
-     - The sizing script (``tests/unit/sizing.test.tcl``) predicts 2.68 dB
-       of loss and 15.92 dB of rejection for this case at ss_hot and
-       500 MHz, and the tones bench on a schematic of it with ideal clocks
-       measures 2.32 dB and 15.85 dB, within the 1 dB of the test. The kit
-       switches alone put 77.8 fF on node X, so the case carries 177.8 fF
-       rather than 140 fF. The sized core (R = 500 Ohm, C = 12.7 pF, 30 um
-       switches) meets loss, rejection and centre offset at every CI corner
-       and Fo on its extracted netlist with ideal clocks (filter_core
-       characterisation, section 6). Its Cx of 340.6 fF with the port load
-       stands pending under ``unbuilt:filter_core:cx``, and the rows wait
-       for ``npath_bpf`` under ``npath_bpf:spec:insertion_loss_300``,
-       ``_400``, ``_500``, ``npath_bpf:spec:rejection_300``, ``_400``,
-       ``_500`` and ``npath_bpf:spec:centre_offset``.
+     - The switched-RC model of the sizing script
+       (``tests/unit/sizing.test.tcl``) predicts 2.26 dB of loss and
+       15.48 dB of rejection for this case at ss_hot and 500 MHz, and the
+       tones bench on a schematic of it with ideal clocks measures 2.32 dB
+       and 15.85 dB, within the 0.5 dB of the test. The kit switches alone
+       put 77.8 fF on node X, so the case carries 177.8 fF rather than
+       140 fF. The core sized at the crossings (R = 800 Ohm, C = 8.77 pF,
+       30 um switches, finding T3) meets loss, rejection and centre offset
+       at every CI corner and Fo and at both crossings on its extracted
+       netlist with ideal clocks (filter_core characterisation, sections 6
+       and 7). Its Cx with the port load stands pending under
+       ``unbuilt:filter_core:cx``, and the rows wait for ``npath_bpf`` under
+       ``npath_bpf:spec:insertion_loss_300``, ``_400``, ``_500``,
+       ``npath_bpf:spec:rejection_300``, ``_400``, ``_500`` and
+       ``npath_bpf:spec:centre_offset``.
    * - R2
      - The tail node follows VDD, so a plain tail source changes its current
        by 1.2% to 5.8% for a 60 mV step (L from 0.5 um to 2 um, tt and
@@ -461,3 +463,125 @@ ideal clocks moved no gain by more than 0.041 dB and Q by 0.15% (tones bench
 checks, section 2). The step-halving check with the real clock belongs to the
 command-circuit step, because amplitudes with ideal clocks do not show the
 effect of clock timing.
+
+
+4. Review of the plan changes after the filter-core figures
+============================================================
+
+The findings on the plan changes made once the filter core was measured are
+those of the document "Design review of the first plan", section "Review of
+the plan changes after the filter-core figures". The failing cases and their
+figures are those of the review, and the fixes are now in "blotile
+architecture", sections 1.1, 5, 7 and 8. The severities are the project's
+reading of the review. The findings are listed in the following table, and
+their status is explained in section 4.1.
+
+.. list-table:: Findings on the plan changes after the filter-core figures
+   :header-rows: 1
+   :widths: 5 27 8 27 21 12
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - T1
+     - With every run as long as its own rules need and the faulted
+       rebuilds counted, one CI run simulates about 41,200 ns, 160 CPU
+       minutes at 0.23 s per ns and about 95 minutes on two cores. The
+       schematic probe's 0.21 s per ns cannot fall to the 0.13 s per ns that
+       60 minutes would need by removing devices alone.
+     - serious
+     - The recount of the plan, section 7. The goal of 100 CPU minutes
+       stays, and each budget report also measures CI restricted to two
+       cores against the 60-minute limit. Every lever is needed: start-up
+       runs that stop once their windows agree, merged fingers with m, and
+       the XOR and converter with the fewest instances.
+     - Budget reports of the command-circuit, tones and layout steps with a
+       two-core measurement, under ``unbuilt:budget_report``.
+     - Not covered yet
+   * - T2
+     - A fit to magnitudes alone raises the error gain of Q from about 2 to
+       about 5 when the tones window falls from 400 ns to 200 ns, and
+       amplitudes with a ring clock moved 1% to 3% between solver settings.
+       The project's fit takes the complex gains, so the finding holds only
+       for a magnitude fit.
+     - medium
+     - A window under 400 ns only where the short form matches the full
+       sweep and the step halving holds with the real clock at that window.
+     - Tones bench checks with the real clock, under
+       ``unbuilt:step_halving`` and ``unbuilt:tones_short_vs_full``.
+     - Not covered yet
+   * - T3
+     - At the crossing of ss transistors (125 C, 1.14 V) with bcs passives,
+       the extracted core with ideal 30 ps clocks gave 15.37 dB of
+       rejection at 500 MHz with no gap, 14.87 dB with 10 ps and 14.36 dB
+       with 20 ps, against the 15 dB row. The row fails with the gap that
+       the phases need.
+     - serious
+     - The sizing script takes its margins at that crossing and at the
+       crossing of ff transistors with wcs passives, with the measured Cx
+       and an allowance for the designed gap, and keeps at least 1 dB.
+     - ``make sizing`` and ``tests/unit/sizing.test.tcl``, the crossings of
+       the leaf and filter-core characterisation, and the rows at the
+       crossings on ``npath_bpf`` under ``unbuilt:crossings_schematic`` and
+       ``unbuilt:crossings_extracted``.
+     - Covered for the core with ideal clocks
+   * - T4
+     - signoff checks the listed cells side by side, so ``cap_array``,
+       ``filter_core`` and ``npath_bpf`` would hold 214,668 um2 of MIM
+       against the 174,800 um2 of MIM.gR, and the pending item would stand
+       at every release.
+     - serious
+     - ``cap_array`` leaves the list of cells once ``npath_bpf`` is listed,
+       decoupling uses MOS capacitors, and 27,188 um2 remain for other MIM.
+     - DRC of the top-level step, under ``unbuilt:cell:npath_bpf``.
+     - Not covered yet
+   * - T5
+     - A 750 ns start-up run cannot confirm a start later than about 280 ns
+       to 450 ns, so a start at 400 ns that meets the 500 ns row would be
+       printed as failing. Four 50-period windows at 300 MHz need 667 ns,
+       more than the 600 ns pushing run, and settles of 2.1 loop time
+       constants leave 0.05% to 0.2% in the reading.
+     - medium
+     - Run lengths as the rules need (start-up 967 ns after the ramp,
+       pushing 782 ns at 500 MHz and 1,048 ns at 300 MHz), with start-up
+       runs that stop early only once their windows agree.
+     - Startup and pushing benches and their tests with a start just past
+       500 ns, under ``unbuilt:bench:startup`` and ``unbuilt:bench:pushing``.
+     - Not covered yet
+
+4.1 Status
+----------
+
+The current work is the sizing rerun of plan step 5 ("blotile architecture",
+section 9), before the command circuit.
+
+**T1.** Not covered yet. It belongs to the command-circuit step, the first
+that runs rows on the schematic.
+
+**T2.** Not covered yet. The tones window stays at 400 ns until the checks
+with the real clock are made on ``npath_bpf``.
+
+**T3.** Covered for the filter core with ideal clocks. The sizing script
+models the core as a switched RC network with linear switches, each gap
+counted as the designed gap of 20 ps plus the conduction lost on two gate
+edges of 30 ps (Filter-core sizing, section 1). It takes the rejection at the
+designed gap and the loss at no gap, at the three CI corners and at the two
+crossings, and keeps at least 1 dB of both. It chose R = 800 Ohm and
+C = 8.77 pF with the switch of 30 um, in place of 500 Ohm and 12.7 pF. The
+resized core gives 16.19 dB of rejection at the crossing and 500 MHz with a
+gap of 20 ps and 2.82 dB of loss at the other crossing with no gap
+(filter-core characterisation, sections 7 and 8), 1.19 dB and 1.18 dB from
+the rows, and the model agrees with both within 0.1 dB (Filter-core sizing,
+section 2). The real clock and the crossings on ``npath_bpf`` remain under
+``unbuilt:crossings_schematic`` and ``unbuilt:crossings_extracted``.
+
+**T4.** Not covered yet. The resized ``cap_array`` holds 49,919 um2 of MIM on
+its GDS in place of 71,556 um2, so three copies and ``cmim_unit`` would hold
+154,258 um2 and no longer reach MIM.gR. The fix of the plan still stands,
+because the decoupling of the command circuit has not been drawn.
+
+**T5.** Not covered yet. It belongs to the startup and pushing benches of the
+command-circuit step.

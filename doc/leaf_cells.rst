@@ -6,9 +6,10 @@ The filter core of ``npath_bpf`` is built from three leaf devices: the NMOS
 path switch ``sw_nmos``, the MIM half-unit ``cmim_unit`` and the rppd unit
 ``rppd_unit``. Each is drawn by one procedure of the blotile package, so the
 arrays can place it again at other sizes, and each passes the kit's DRC, LVS
-with sizes and extraction in ``signoff run``. The figures below come from the
-signoff run and ``make char`` on commit f6f5fe5, and those of ``sw_nmos`` on
-commit 785da0e, where the switch was redrawn in 5 fingers of 6 um.
+with sizes and extraction in ``signoff run``. The sizes and wiring of
+section 4 come from the signoff run of commit f6f5fe5, and those of
+``sw_nmos`` from commit 785da0e, where the switch was redrawn in 5 fingers of
+6 um. The corner table of section 5 names its own run.
 
 
 1. sw_nmos
@@ -81,8 +82,8 @@ MIM.a, MIM.f and MIM.g) and -strap (the strap width, at least TM1.a).
 
 The unit is an rppd body of 4 um by 3.6 um, with its current along the
 3.6 um side (0.9 squares). One row of 11 poly contacts sits Rppd.c beyond
-each end of the SalBlock. Two units in series make the 0.5 kOhm of the
-filter. A p+ tap strip 1 um below the poly carries the substrate terminal.
+each end of the SalBlock. ``res_array`` draws two units of 4 um by 5.905 um
+with the same procedure, in series for the 800 Ohm of the filter. A p+ tap strip 1 um below the poly carries the substrate terminal.
 
 Magic writes no EXTBlock (111/0) for rppd, and without it the kit's
 extraction finds no resistor. The procedure therefore marks the poly with
@@ -135,17 +136,32 @@ Ron is taken with 1 mV across the switch, its source at 0.30 V and its gate
 at the corner supply. R is taken with 10 mV across the unit, and C at
 100 MHz with the bottom plate grounded.
 
+The edge share is the conduction that the switch loses on one linear gate
+edge, as a share of the edge time, against a step at half supply. It is the
+integral over the gate level u from 0 to 1 of the step less g(u)/g(1), from a
+DC sweep of the gate in 200 steps. The gate charge is the charge that the
+gate takes from 0 V to the corner supply over a ramp of 1 ns. R core, C path
+and Cx are the series resistance, the mean capacitance of one path and the
+capacitance of node X of the drawn ``filter_core``, from its bench ``core``
+(filter_core characterisation, section 2). The sizing script reads this
+table.
+
 .. include:: leaf_char.rst
 
 At tt, R lies within 0.2% of the hand value of 260 Ohm/sq over 0.9 squares
 plus the two heads (251.2 Ohm). C lies within 0.3% of 1.5 fF/um2 over the
 area, 0.04 fF/um over the edge and 15 fF of plate wiring (6.776 pF). Ron
 equals that of a plain 30 um device of 5 fingers simulated in ngspice
-(38.02 Ohm at tt), since the extraction adds no wire resistance. The test driver repeats these three
-comparisons on every run.
+(38.02 Ohm at tt), since the extraction adds no wire resistance. The edge
+share lies within 1% of that of the plain device from a slow gate ramp in a
+transient (0.338 at tt). The gate charge is about 13% above that of the plain
+device from its small-signal gate capacitance summed over the gate level
+(42.2 fC at tt), which is the gate wiring of the extracted cell. The test
+driver repeats these five comparisons on every run.
 
-Ron at ss_hot is 57 Ohm, 10.3% of the 555 Ohm that two units make at that
-corner, against the plan's aim of about 10% of R.
+Ron at ss_hot is 57 Ohm, 6.4% of the 891 Ohm of the core at that corner. At
+the crossing of ss transistors with bcs passives it is 7.8% of R, the
+greatest share, which sets the least rejection.
 
 
 6. Other sizes

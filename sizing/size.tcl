@@ -6,6 +6,7 @@ namespace eval sizing {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     lappend ::auto_path [file join $root lib]
     package require blotile
+    source [file join $root measure tones.tcl]
 
     variable number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
     variable pi [expr {acos(-1)}]
@@ -230,6 +231,7 @@ proc sizing::read_inputs {args} {
         if {[dict get $entry share] >= 1} {
             error "sizing: Edge share at $corner is [dict get $entry share], not under 1"
         }
+        dict set entry c [expr {[dict get $entry c] * 1e-12}]
         dict set entry cx [expr {[dict get $entry cx] * 1e-15}]
         dict set entry charge [expr {[dict get $entry charge] * 1e-15}]
         dict set inputs $corner $entry
@@ -238,7 +240,7 @@ proc sizing::read_inputs {args} {
 }
 
 # ------------------------------------------------------------------------------
-# Complex numbers as {real imaginary}
+# Complex numbers as {real imaginary}, divided by tones::divide
 # ------------------------------------------------------------------------------
 
 proc sizing::add {a b} {
@@ -253,13 +255,6 @@ proc sizing::mul {a b} {
     lassign $a ar ai
     lassign $b br bi
     list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]
-}
-
-proc sizing::div {a b} {
-    lassign $a ar ai
-    lassign $b br bi
-    set norm [expr {$br * $br + $bi * $bi}]
-    list [expr {($ar * $br + $ai * $bi) / $norm}] [expr {($ai * $br - $ar * $bi) / $norm}]
 }
 
 proc sizing::times {k a} {
@@ -321,8 +316,8 @@ proc sizing::lptv {r ron c cx fo f gap} {
 
     # Forced response (j w - A)^-1 [a 0]
     set det [sub [mul [list [expr {$a + $g}] $w] [list $h $w]] [list [expr {$g * $h}] 0]]
-    set forced_x [div [mul [list $h $w] [list $a 0]] $det]
-    set forced_v [div [list [expr {$h * $a}] 0] $det]
+    set forced_x [tones::divide [mul [list $h $w] [list $a 0]] $det]
+    set forced_v [tones::divide [list [expr {$h * $a}] 0] $det]
     set turn_on   [turn [expr {$w * $on}]]
     set turn_slot [turn [expr {$w * $slot}]]
     set turn_all  [turn [expr {$w * $paths * $slot}]]
@@ -330,7 +325,7 @@ proc sizing::lptv {r ron c cx fo f gap} {
     set end_v [sub [mul $forced_v $turn_on] [add [times $e21 $forced_x] [times $e22 $forced_v]]]
 
     # Gap: X relaxes towards VIN through R alone
-    set gap_forced [div [list $a 0] [list $a $w]]
+    set gap_forced [tones::divide [list $a 0] [list $a $w]]
     set gap_decay [expr {exp(-$gap * $a)}]
 
     # Two conditions on X(0) and V(0)
@@ -342,8 +337,8 @@ proc sizing::lptv {r ron c cx fo f gap} {
     set rhs2 [times -1 [add [times $gap_decay [sub $end_x [mul $gap_forced $turn_on]]] \
         [mul $gap_forced $turn_slot]]]
     set det [sub [mul $m11 $m22] [mul $m12 $m21]]
-    set x0 [div [sub [mul $rhs1 $m22] [mul $m12 $rhs2]] $det]
-    set v0 [div [sub [mul $m11 $rhs2] [mul $rhs1 $m21]] $det]
+    set x0 [tones::divide [sub [mul $rhs1 $m22] [mul $m12 $rhs2]] $det]
+    set v0 [tones::divide [sub [mul $m11 $rhs2] [mul $rhs1 $m21]] $det]
 
     # Mean of X exp(-j w t) over the on-time
     set free_x [sub $x0 $forced_x]
@@ -351,7 +346,7 @@ proc sizing::lptv {r ron c cx fo f gap} {
     set sum [times $on $forced_x]
     foreach rate [list $fast $slow] p [list $p1 $p2] {
         set k [list $rate [expr {-$w}]]
-        set weight [div [sub [exponential [times $on $k]] {1 0}] $k]
+        set weight [tones::divide [sub [exponential [times $on $k]] {1 0}] $k]
         set sum [add $sum [mul $weight [add [times [lindex $p 0] $free_x] [times [lindex $p 1] $free_v]]]]
     }
 
@@ -360,7 +355,7 @@ proc sizing::lptv {r ron c cx fo f gap} {
         set x_on [add [add [times $e11 $x0] [times $e12 $v0]] $end_x]
         set start [sub $x_on [mul $gap_forced $turn_on]]
         set k [list [expr {-$a}] [expr {-$w}]]
-        set weight [div [sub [exponential [times $gap $k]] {1 0}] $k]
+        set weight [tones::divide [sub [exponential [times $gap $k]] {1 0}] $k]
         set sum [add $sum [add [mul [mul $start [turn [expr {-$w * $on}]]] $weight] \
             [times $gap $gap_forced]]]
     }

@@ -114,3 +114,21 @@ check  leaf_edge_second_sim {
 check  leaf_gate_second_sim {
     expr {abs([dict get $leaf_tt gate_fc] / [leaf_edge_figure gate_fc] - 1) < 0.2}
 } 1
+
+# ------------------------------------------------------------------------------
+# Configuration of the crossings
+# ------------------------------------------------------------------------------
+
+# make char alone runs it, so the test driver reads it, and every crossing of
+# the characterisation must be one of its corners
+check  leaf_crossings_valid {
+    set here [pwd]
+    cd $root
+    set failed [catch {exec signoff validate signoff/crossings.toml 2>@1} text]
+    cd $here
+    list $failed [string match "*are valid*" $text]
+} {0 1}
+check  leaf_crossings_corners {
+    set conditions [delay_conditions [file join $root signoff crossings.toml] [lindex $leaf_sets 5]]
+    lsort [dict keys $conditions]
+} {ff_cold_wcs ss_hot_bcs tt}

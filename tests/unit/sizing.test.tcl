@@ -55,6 +55,12 @@ proc sizing_leaf_copy {name corner script} {
     return $path
 }
 
+# Figures in SI units: 800.36 Ohm, 8.767 pF, 241.99 fF and 47.58 fC at tt
+check  sizing_inputs_units {
+    set tt [dict get [sizing::read_inputs] tt]
+    list [within [dict get $tt r] 800.36 1e-9] [within [dict get $tt c] 8.767e-12 1e-9] \
+        [within [dict get $tt cx] 241.99e-15 1e-9] [within [dict get $tt charge] 47.58e-15 1e-9]
+} {1 1 1 1}
 fails  sizing_leaf_missing {
     sizing::read_inputs leaf [file join $sizing_folder none.rst]
 } {NONE} {*no leaf at*}
@@ -189,10 +195,10 @@ foreach sizing_gap {0 20} {
 check  sizing_linear_gap_cost {
     foreach gap {0 20} {
         lassign [dict get $sizing_linear $gap] bench model
-        set measured($gap) [dict get $bench rej_db]
-        set predicted($gap) [dict get $model rej_db]
+        set simulated_rej($gap) [dict get $bench rej_db]
+        set model_rej($gap) [dict get $model rej_db]
     }
-    within [expr {$predicted(0) - $predicted(20)}] [expr {$measured(0) - $measured(20)}] 0.10
+    within [expr {$model_rej(0) - $model_rej(20)}] [expr {$simulated_rej(0) - $simulated_rej(20)}] 0.10
 } 1
 
 # ------------------------------------------------------------------------------
@@ -353,8 +359,8 @@ check  sizing_gap_cost {
 
 # The first plan's core: R = 1.5 kOhm, 4.5 pF, eight kit switches of 10 um,
 # and 140 fF at node X, at ss_hot and 500 MHz. The sizing model, with Ron
-# scaled from the characterised switch, must give the loss and rejection of
-# the tones bench on this schematic within 1 dB.
+# and the edge share of the characterised switch, must give the loss and
+# rejection of the tones bench on this schematic within 0.5 dB.
 set sizing_r1_core [file join $root tests cases sizing r1_core.sp]
 set sizing_models  [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
 
@@ -397,9 +403,9 @@ proc sizing_r1 {} {
 set sizing_r1_result [sizing_r1]
 check  sizing_r1_loss {
     lassign $sizing_r1_result figures model
-    expr {abs([dict get $figures il_db] - [dict get $model il_db]) < 1.0}
+    expr {abs([dict get $figures il_db] - [dict get $model il_db]) < 0.5}
 } 1
 check  sizing_r1_rejection {
     lassign $sizing_r1_result figures model
-    expr {abs([dict get $figures rej_db] - [dict get $model rej_db]) < 1.0}
+    expr {abs([dict get $figures rej_db] - [dict get $model rej_db]) < 0.5}
 } 1
