@@ -156,3 +156,30 @@ timing time), path capacitors started at their steady charge (most of the
 400 ns tones settle, which section 3 of the tones bench checks shows is
 already at its residue), fewer device instances in the command circuit, and
 fault entries that share a build. None of these has been measured yet.
+
+
+6. Runs of the crossing step
+============================
+
+The sizing rerun at the crossings added the runs in the following table.
+The CPU times were taken on commit 9bdd2e7 in the same way as above.
+
+===============================================  ==========  ========
+Run                                              Where       CPU (s)
+===============================================  ==========  ========
+Sizing search, 209 designs at five corners       CI, sizing  9 to 13
+Tones bench on the linear core, 0 and 20 ps gap  CI          7.4
+Edge share and gate charge of the plain switch   CI          0.2
+tones_core at a crossing, 500 MHz, extraction    make char   29.7
+===============================================  ==========  ========
+
+``make char`` now adds six tones runs at the crossings and the leaf and core
+benches at two more corners. It took 54 CPU minutes and 15.5 minutes of wall
+time on 8 cores at commit ca7e175.
+
+``.ci/run`` on a clean clone of commit 9bdd2e7, with an empty HOME and a
+read-only copy of the shared folder, took 86 s of wall time and 130 s of CPU
+time on 8 cores, and 109 s of wall time and 135 s of CPU time with every
+process held to two cores by taskset. Both ended with 507 tests passed and
+SIGNOFF OPEN. The tests take about 37 s of CPU time, against about 28 s
+before this step.
