@@ -319,6 +319,21 @@ proc core_tones_table {tones corners fos} {
         "Rej. above (dB)" "Rej. below (dB)" "Q error (%)"} $rows
 }
 
+# Corner and clock frequency of the least or greatest of a figure over
+# tones runs
+proc core_extreme {tones figure sense} {
+    set held {}
+    dict for {corner runs} $tones {
+        dict for {fo figures} $runs {
+            set value [dict get $figures $figure]
+            if {$held eq {} || ($sense eq "min" ? $value < [lindex $held 2] : $value > [lindex $held 2])} {
+                set held [list $corner $fo $value]
+            }
+        }
+    }
+    lrange $held 0 1
+}
+
 # Paragraph on the rows that a set of tones runs meets or misses
 proc core_tones_verdict {tones corners fos specs what} {
     set misses [core_tones_misses $tones $corners $fos $specs]
@@ -503,16 +518,21 @@ proc core_report {results tones crossings gaps model specs conditions corners co
 
     # Crossings
     lappend lines "" {*}[delay_heading "7. Response at the crossings" =]
-    lappend lines {*}[delay_paragraph "The rejection is least where slow\
-        transistors meet fast passives (ss_hot_bcs: ss at 125 C and 1.14 V with\
-        bcs rppd and cmim), because Ron is high against a low R. The loss is\
-        greatest where fast transistors meet slow passives (ff_cold_wcs), whose\
-        high R and C narrow the band against the pull of node X. The same bench\
-        with no gap between phases gives the figures at these crossings in the\
-        following table, and [core_centre_side $crossings $core_crossings $core_crossing_fos]."]
+    lappend lines {*}[delay_paragraph "The crossings are slow transistors with\
+        fast passives (ss_hot_bcs: ss at 125 C and 1.14 V with bcs rppd and\
+        cmim) and fast transistors with slow passives (ff_cold_wcs: ff at -40 C\
+        and 1.26 V with wcs rppd and cmim). The same bench with no gap between\
+        phases gives the figures at these crossings in the following table, and\
+        [core_centre_side $crossings $core_crossings $core_crossing_fos]."]
     lappend lines {*}[core_tones_table $crossings $core_crossings $core_crossing_fos] ""
     lappend lines {*}[core_tones_verdict $crossings $core_crossings $core_crossing_fos $specs \
         "at both crossings at 400 and 500 MHz"]
+    set all [dict merge $tones $crossings]
+    lassign [core_extreme $all rej_db min] rej_corner rej_fo
+    lassign [core_extreme $all il_db max] loss_corner loss_fo
+    lappend lines {*}[delay_paragraph "Of all the runs of sections 6 and 7, the\
+        rejection is least at $rej_corner and $rej_fo MHz and the loss is\
+        greatest at $loss_corner and $loss_fo MHz."]
 
     # Gaps
     lappend lines "" {*}[delay_heading "8. Gap between phases" =]
@@ -526,8 +546,9 @@ proc core_report {results tones crossings gaps model specs conditions corners co
     lappend lines {*}[delay_paragraph "The sizing script\
         (sizing/size.tcl) models the core with linear switches of the measured\
         Ron, the measured R, C and Cx, and the port load, each switch on for\
-        the slot less the gap and less the conduction lost on the two 30 ps\
-        edges (the edge share of the leaf characterisation). The bench and the\
+        the slot less the gap and less the conduction lost on the two\
+        [format %g $sizing::edge_ps] ps edges (the edge share of the leaf\
+        characterisation). The bench and the\
         model at $core_gap_corner and $core_gap_fo MHz are given in the\
         following table."]
     set rows {}

@@ -218,6 +218,23 @@ check  core_centre_above_crossing {
     dict set tones ff_cold_wcs 500 centre_mhz 500.2
     core_centre_side $tones {ss_hot_bcs ff_cold_wcs} {400 500}
 } {the centre lies above the clock at ff_cold_wcs at 500 MHz}
+# The least and greatest of a figure, in both orders
+check  core_extreme_least {
+    core_extreme {a {400 {rej_db 17.0} 500 {rej_db 16.2}} b {400 {rej_db 16.5}}} rej_db min
+} {a 500}
+check  core_extreme_least_other {
+    core_extreme {b {400 {rej_db 16.5}} a {400 {rej_db 17.0} 500 {rej_db 16.6}}} rej_db min
+} {b 400}
+check  core_extreme_greatest {
+    core_extreme {a {500 {il_db 2.8}} b {500 {il_db 2.9}}} il_db max
+} {b 500}
+check  core_extreme_greatest_other {
+    core_extreme {b {500 {il_db 2.8}} a {500 {il_db 2.9}}} il_db max
+} {a 500}
+check  core_report_extremes {
+    string match "*rejection is least at tt and 300 MHz and the loss is greatest at ff_cold_wcs and 500 MHz.*" \
+        [string map {\n " "} [core_report_case 39.0 0.1]]
+} 1
 check  core_report_crossing_miss {
     string match "*miss their rows: insertion_loss_500 at ff_cold_wcs (4.001).*" \
         [string map {\n " "} [core_report_case 39.0 0.1 2.5 4.001]]

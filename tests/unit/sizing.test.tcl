@@ -154,6 +154,18 @@ check  sizing_response_far_tones {
         [within [dict get $figures rej_lower_db] $lower 1e-9] \
         [within [dict get $figures rej_db] [expr {min($upper, $lower)}] 1e-9]
 } {1 1 1}
+# The peak found lies above the gain a tenth of a band either side of it
+# and at the first-order centre
+check  sizing_peak_is_top {
+    lassign [sizing::peak 800.0 60.0 8e-12 250e-15 500e6 20e-12] centre top
+    set first [sizing::analytic 800.0 60.0 8e-12 250e-15 500e6]
+    set step [expr {[dict get $first bw_mhz] * 1e5}]
+    set around {}
+    foreach f [list [expr {$centre - $step}] [expr {$centre + $step}] [dict get $first centre_hz]] {
+        lappend around [expr {$top >= [sizing::size 800.0 60.0 8e-12 250e-15 500e6 $f 20e-12]}]
+    }
+    set around
+} {1 1 1}
 fails  sizing_model_gap_too_wide {
     sizing::lptv 500.0 50.0 8e-12 250e-15 500e6 500e6 250e-12
 } {NONE} {*leaves no on-time at 500.0 MHz*}
@@ -219,6 +231,16 @@ check  sizing_worst_rejection_both_orders {
         [expr {[dict get $first margin] < [dict get [sizing::margins $sizing_inputs 800.0 8.76e-12 30.0] loss margin]}]
 } {ss_hot_bcs tt 20.0 1}
 
+# ff_cold has the greatest centre offset, and tt once their figures are
+# exchanged
+check  sizing_greatest_offset_both_orders {
+    set swapped $sizing_inputs
+    dict set swapped tt [dict get $sizing_inputs ff_cold]
+    dict set swapped ff_cold [dict get $sizing_inputs tt]
+    list [dict get [sizing::margins $sizing_inputs 800.0 8.76e-12 30.0] offset corner] \
+        [dict get [sizing::margins $swapped 800.0 8.76e-12 30.0] offset corner]
+} {ff_cold tt}
+
 # Loss is taken at the least gap and sets its margin at the crossing of ff
 # transistors with wcs passives
 check  sizing_worst_loss {
@@ -270,6 +292,16 @@ fails  sizing_no_design {
 # MIM area: 8 paths of 8.762 pF at 6.7762 pF per 4,500 um2: 46,551 um2.
 check  sizing_drive_hand {
     within [sizing::gate_drive $sizing_inputs 30.0] [expr {8 * 52.41e-15 * 500e6}] 1e-3
+} 1
+check  sizing_drive_greatest_first {
+    set inputs $sizing_inputs
+    dict set inputs tt charge 60e-15
+    within [sizing::gate_drive $inputs 30.0] [expr {8 * 60e-15 * 500e6}] 1e-9
+} 1
+check  sizing_drive_greatest_last {
+    set inputs $sizing_inputs
+    dict set inputs ff_cold_wcs charge 60e-15
+    within [sizing::gate_drive $inputs 30.0] [expr {8 * 60e-15 * 500e6}] 1e-9
 } 1
 check  sizing_area_hand {
     within [sizing::mim_area $sizing_inputs 8.762e-12] [expr {8 * 8.762 / 6.7762 * 4500}] 1e-9
