@@ -44,9 +44,9 @@ characterisation. It is measured on the extracted ``sw_nmos`` at each corner
 by a DC sweep of the gate (``benches/leaf.sp``), and it lies between 0.31 and
 0.345. Each gap between phases therefore counts as the designed gap plus
 twice the edge share times the edge, 19 ps to 21 ps for edges of 30 ps. The
-gate edges are taken as 30 ps from 0 to 100%, the edge that the plan sets for
-the last buffer stages at ss_hot. Each further picosecond of edge adds about
-0.7 ps of gap.
+gate edges are taken as 30 ps from 0 to 100%, the edge set for the last
+buffer stages at ss_hot ("blotile architecture", section 8). Each further
+picosecond of edge adds about 0.7 ps of gap.
 
 Q, the bandwidth and the envelope time constant come from the first-order
 model of the core: each path charged through R + Ron for 1/8 of the period,
@@ -63,8 +63,9 @@ of linear switches (``tests/cases/sizing/linear_core.sp``, R = 800 Ohm,
 C = 8 pF, Ron = 60 Ohm, 250 fF at X) with edges of 1 ps, run by the test
 driver at 500 MHz with no gap and with a gap of 20 ps. The test asks loss and
 rejection to agree within 0.05 dB, the centre within 0.005% of Fo and the cost
-of the gap in rejection within 10%. At commit ca7e175 loss and rejection
-agreed within 0.015 dB and the centre within 0.0005%.
+of the gap in rejection within 10%. A run of the same deck at commit d5a6d6f
+gave loss and rejection within 0.015 dB of the model and the centre within
+0.0005%.
 
 The second is bench ``tones_core`` on the extracted core at ss_hot_bcs and
 500 MHz with ideal clocks of 30 ps edges, narrowed at half supply by the gap.
