@@ -588,68 +588,60 @@ proc core_report {results tones crossings gaps model specs conditions corners co
 # Run
 # ------------------------------------------------------------------------------
 
-# Runs signoff sim, on the schematic where asked, and returns whether it
-# failed, its output and the command in words
-proc core_signoff {command schematic} {
+# Runs signoff sim, on the schematic where asked, reads its output into the
+# caller's text with the reader script, and adds the command to the caller's
+# commands. A failed run is an error after the reading, whose errors name
+# what is missing.
+proc core_signoff {command schematic what reader} {
+    upvar 1 text text
     if {$schematic} {
         lappend command --schematic
     }
     set failed [catch {exec {*}$command 2>@1} text]
-    list $failed $text [join $command]
+    set value [uplevel 1 $reader]
+    if {$failed} {
+        error "core: signoff sim of $what failed:\n$text"
+    }
+    uplevel 1 [list lappend commands [join $command]]
+    return $value
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     set schematic [char_schematic filter_core $argv]
     cd $root
 
-    set sim [list signoff sim signoff/npath_bpf.toml core -j 2 --out build/char/core \
-        --corner [join $core_corners ,]]
-    if {$schematic} {
-        lappend sim --schematic
-    }
-    set failed [catch {exec {*}$sim 2>@1} text]
-    set results {}
-    foreach corner $core_corners {
-        set figures [core_parse $corner $text $core_figures]
-        core_check_paths $corner $figures
-        dict set results $corner $figures
-    }
-    if {$failed} {
-        error "core: signoff sim failed:\n$text"
-    }
-
+    set commands {}
+    set results [core_signoff [list signoff sim signoff/npath_bpf.toml core -j 2 \
+        --out build/char/core --corner [join $core_corners ,]] $schematic core {
+        set results {}
+        foreach corner $core_corners {
+            set figures [core_parse $corner $text $core_figures]
+            core_check_paths $corner $figures
+            dict set results $corner $figures
+        }
+        set results
+    }]
     set netlist [char_netlist core filter_core $text $schematic]
-    set commands [list [join $sim]]
 
-    lassign [core_signoff [list signoff sim signoff/npath_bpf.toml tones_core -j 3 \
+    set tones [core_signoff [list signoff sim signoff/npath_bpf.toml tones_core -j 3 \
         --out build/char/tones --corner [join $core_corners ,] \
-        --at fo_mhz=[join $core_tones_fos ,]] $schematic] failed text command
-    set tones [core_tones_parse $text $core_corners $core_tones_fos $core_tones_figures]
-    if {$failed} {
-        error "core: signoff sim of tones_core failed:\n$text"
-    }
-    lappend commands $command
+        --at fo_mhz=[join $core_tones_fos ,]] $schematic tones_core {
+        core_tones_parse $text $core_corners $core_tones_fos $core_tones_figures
+    }]
 
     # Crossings, and the gaps at the first of them
-    lassign [core_signoff [list signoff sim signoff/crossings.toml tones_core -j 4 \
+    set crossings [core_signoff [list signoff sim signoff/crossings.toml tones_core -j 4 \
         --out build/char/tones_crossings --corner [join $core_crossings ,] \
-        --at fo_mhz=[join $core_crossing_fos ,]] $schematic] failed text command
-    set crossings [core_tones_parse $text $core_crossings $core_crossing_fos $core_tones_figures]
-    if {$failed} {
-        error "core: signoff sim of tones_core at the crossings failed:\n$text"
-    }
-    lappend commands $command
-
+        --at fo_mhz=[join $core_crossing_fos ,]] $schematic "tones_core at the crossings" {
+        core_tones_parse $text $core_crossings $core_crossing_fos $core_tones_figures
+    }]
     set seconds [lmap gap $core_gaps_ps {format %g [expr {$gap * 1e-12}]}]
-    lassign [core_signoff [list signoff sim signoff/crossings.toml tones_core \
+    set gaps [core_signoff [list signoff sim signoff/crossings.toml tones_core \
         -j [llength $core_gaps_ps] --out build/char/tones_gaps --corner $core_gap_corner \
-        --at fo_mhz=$core_gap_fo --at gap=[join $seconds ,]] $schematic] failed text command
-    set gaps [core_gap_parse $text $core_gap_corner $core_gap_fo $core_gaps_ps $core_tones_figures]
-    if {$failed} {
-        error "core: signoff sim of the gap runs failed:\n$text"
-    }
+        --at fo_mhz=$core_gap_fo --at gap=[join $seconds ,]] $schematic "the gap runs" {
+        core_gap_parse $text $core_gap_corner $core_gap_fo $core_gaps_ps $core_tones_figures
+    }]
     dict set gaps 0 [dict get $crossings $core_gap_corner $core_gap_fo]
-    lappend commands $command
 
     # The sizing model of the drawn core at the same points, from the leaf
     # characterisation

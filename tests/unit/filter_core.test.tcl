@@ -680,3 +680,27 @@ check  core_x_catch_double {
 check  core_sim_paths_agree {
     core_check_paths tt [core_sim_all]
 } {}
+
+# ------------------------------------------------------------------------------
+# Runs of the characterisation
+# ------------------------------------------------------------------------------
+
+# The reader sees the output, the command is kept, and a failed run fails
+# after it was read
+check  core_signoff_reads {
+    set commands {}
+    set value [core_signoff {echo hello} 0 probe {string toupper [string trim $text]}]
+    list $value $commands
+} {HELLO {{echo hello}}}
+check  core_signoff_schematic {
+    set commands {}
+    core_signoff {echo} 1 probe {string trim $text}
+} {--schematic}
+fails  core_signoff_failed {
+    set commands {}
+    core_signoff {sh -c {echo partial; exit 1}} 0 probe {string trim $text}
+} {NONE} {*signoff sim of probe failed*partial*}
+fails  core_signoff_reader_first {
+    set commands {}
+    core_signoff {sh -c {echo partial; exit 1}} 0 probe {error "core: no run at tt"}
+} {NONE} {core: no run at tt}
