@@ -67,8 +67,9 @@ proc layer_area {layer} {
     return [expr {$area / 1e6}]
 }
 
+# Value within a relative tolerance of a reference, the tolerance included
 proc close_to {a b {tolerance 1e-9}} {
-    return [expr {abs($a - $b) <= $tolerance * max(1.0, abs($b))}]
+    return [expr {abs($a - $b) <= $tolerance * abs($b)}]
 }
 
 # Value within a relative tolerance of a reference, the tolerance excluded
