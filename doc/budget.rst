@@ -2,13 +2,11 @@
 CPU budget report
 ==================
 
-CI must end within 60 minutes on a machine that may have only two cores, and
-the plan sets a goal of 100 CPU minutes for the whole CI run. Model
-evaluation is most of the cost of every bench, so the cost of a run follows
-the number of device instances and the simulated time. This first report
-measures the extracted ``filter_core`` with ideal clocks, the remedy for the
-one-instance-per-finger extraction, and the runs of the sizing step, and
-recomputes the estimate for the whole block from them.
+Model evaluation is most of the cost of every ngspice run of the project, so
+the cost of a run follows the number of device instances and the simulated
+time. CI must end within 60 minutes on a machine that may have only two
+cores, and "blotile architecture", section 7, sets a goal of 100 CPU minutes
+for the whole CI run from the first step that runs rows on the schematic.
 
 Every figure below is CPU time (user and system) of one ngspice process with
 one thread, taken by ``/usr/bin/time`` on this machine (8 cores) while other
@@ -35,10 +33,14 @@ The same, fingers merged (ng = 20)          8          9.2          10.7
 ==========================================  =========  ===========  ===========
 
 The first line is the netlist of commit 4fea294 and the last that of commit
-785da0e, whose sign-off ended SIGNOFF OPEN. The merged netlist was written by a
-scratch script for this measurement only. A repeat of the first line gave
-79.1 ms per ns. Halving the step costs 16% to 50% more, because the solver's
-own steps at the 30 ps clock edges set much of the pace.
+785da0e, whose sign-off ended SIGNOFF OPEN. The netlists of the second and
+third lines were made for this report only, the merged one by a script and the
+5-finger one from a layout that was never committed. All four lines were timed
+by one-off runs before commit e29b79a. The project keeps neither those
+netlists nor the decks, so the figures of this section and the next cannot be
+rerun from a commit. A repeat of the first line gave 79.1 ms per ns. Halving
+the step costs 16% to 50% more, because the solver's own steps at the 30 ps
+clock edges set much of the pace.
 
 The sized core costs 0.023 s per simulated ns at the 50 ps step and 0.032 s at
 25 ps, against 0.083 s and 0.102 s for the 20-finger switches.
@@ -76,11 +78,11 @@ Switch                 Gate (Ohm)  Cgate (fF)   tau (ps)    Delay, simulated
 
 The simulated delay is the shift of the 50% point of the channel conductance
 after a 30 ps gate edge, with each finger cut into eight segments of poly
-resistance fed from both ends. For 5 fingers of 9 um, the integral of the
-conductance over a 250 ps pulse fell by 0.031%. The sized switch has two
-thirds of that resistance and capacitance, so its time constant of about
-0.3 ps is under 1% of the edge. The 30 um line is a hand figure scaled from
-the 45 um ones.
+resistance fed from both ends, by a one-off deck of the same kind. For 5
+fingers of 9 um, the integral of the conductance over a 250 ps pulse fell by
+0.031%. The sized switch has two thirds of that resistance and capacitance, so
+its time constant of about 0.3 ps is under 1% of the edge. The 30 um line is a
+hand figure scaled from the 45 um ones.
 
 
 3. Runs of the sizing step
@@ -123,9 +125,9 @@ without shortening it.
 5. Estimate for the whole block
 ===============================
 
-A probe of the whole block at schematic level (249 MOSFETs, the switched core
-with one ng = 20 instance per switch) cost 0.21 s per simulated ns, of which
-the switched core alone took 0.007 s. The extracted core now costs 0.023 s, so
+A probe of the whole block at schematic level (249 MOSFETs, "blotile
+architecture", section 7) cost 0.21 s per simulated ns, of which the switched
+core alone took 0.007 s. The extracted core of section 1 costs 0.023 s, so
 the extracted block is expected near 0.226 s per ns if the command circuit is
 drawn with few, wide fingers as the switches are. Each tuned run carries a
 start and a clock-timing window of 50 periods (up to 167 ns at 300 MHz), and
@@ -147,8 +149,8 @@ Faults: 18 entries                                 18    867 each         59
 Total                                                                     242
 =================================================  ====  ===============  =============
 
-The estimate is 242 CPU minutes against the goal of 100, or about 121 minutes
-on two cores. The goal holds from the first step that runs rows on the
+The estimate is 242 CPU minutes against the plan's goal of 100, or about 121
+minutes on two cores. The goal holds from the first step that runs rows on the
 schematic, so the command-circuit step must bring this down by a factor of
 about 2.4. The levers are those of the plan: a settled ring and bias state
 for each corner and Fo applied with ``.ic`` (most of the tuning, start and

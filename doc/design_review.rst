@@ -37,8 +37,8 @@ its bench exists.
        loss. Cx also moves the centre about 2.4 MHz below the clock.
      - serious
      - R is lowered to 0.5 kOhm with C = 13.5 pF per path and a switch of
-       about 45 um, at the same N*R*C (2.5 dB and 17.8 dB in a probe at
-       ss_hot). The sizing script takes Ron at ss_hot and the whole of Cx.
+       about 45 um, at the same N*R*C (2.5 dB and 17.8 dB at ss_hot in the
+       probe of "blotile architecture", section 1.1). The sizing script takes Ron at ss_hot and the whole of Cx.
        Loss and rejection are read at the fitted centre, and the
        centre_offset row bounds the centre against the clock.
      - The switched-RC model of the sizing script
@@ -47,7 +47,8 @@ its bench exists.
        tones bench on a schematic of it with ideal clocks measures 2.32 dB
        and 15.85 dB, within the 0.5 dB of the test. The kit switches alone
        put 77.8 fF on node X, so the case carries 177.8 fF rather than
-       140 fF. The core sized at the crossings (R = 800 Ohm, C = 8.77 pF,
+       140 fF. These figures come from a run of the test's decks at commit
+       91db446. The core sized at the crossings (R = 800 Ohm, C = 8.77 pF,
        30 um switches, finding T3) meets loss, rejection and centre offset
        at every CI corner and Fo and at both crossings on its extracted
        netlist with ideal clocks (filter_core characterisation, sections 6
@@ -65,8 +66,9 @@ its bench exists.
      - A second OTA holds the tail reference device at the replica's tail
        voltage, so the reference and the ring tails share VGS and VDS. The
        loop gain is at least 46 dB, and a budget by mechanism totals 0.8%.
-       A ring probe at tt with ideal amplifiers moved 1.5% per 60 mV with a
-       fixed tail bias and less than 0.05% with the held tail reference.
+       The ring probe of "blotile architecture", section 1.2, at tt with
+       ideal amplifiers moved 1.5% per 60 mV with a fixed tail bias and less
+       than 0.05% with the held tail reference.
      - Not built yet. Pushing study under ``unbuilt:study:pushing``, pushing
        bench under ``unbuilt:bench:pushing`` for
        ``npath_bpf:spec:pushing_300`` and ``npath_bpf:spec:pushing_500``, and
@@ -121,9 +123,10 @@ its bench exists.
        on two cores, because a fault re-runs its row at all corners.
      - serious
      - Rows are split by Fo so that a fault re-runs one point. Tuning starts
-       from a committed table, and Monte Carlo runs at one Fo. The budget is
-       about 245 CPU minutes with a goal of 110, measured on the first
-       extracted command circuit and on the first full-block run.
+       from a committed table, and Monte Carlo runs at one Fo. The CPU
+       budget report estimates 242 CPU minutes (section 5) against the
+       plan's goal of 100, which P1 lowered from 110, and is renewed on the
+       first extracted command circuit and on the first full-block run.
      - Not built yet. Budget report, renewed at steps 4, 5 and 8, under
        ``unbuilt:budget_report``.
    * - R7
@@ -376,8 +379,10 @@ table, and their status is explained in section 3.1.
      - Fewer and wider fingers where the gate resistance allows, or a
        merged-finger netlist through signoff's ``extracted``, compared once
        with the per-finger netlist.
-     - Budget report of the sizing step, on the extracted ``filter_core``.
-     - Covered
+     - Budget report of the sizing step, on the extracted ``filter_core``,
+       for the switches. Budget report of the command-circuit step for the
+       drivers, under ``unbuilt:budget_report``.
+     - Partly covered
    * - P3
      - With IREF = 20 uA the VSW resistor alone gives about -98 dBc/Hz and
        the IREF diode about -95 dBc/Hz, and the replica loop passes both up
@@ -436,14 +441,17 @@ command-circuit step is plan step 5.
 
 **P1.** Not covered yet. The first budget report is written at step 4. The
 settled-state start of the ring and bias is left to the command-circuit step,
-because there is no ring yet. The CI limit of 100 CPU minutes applies from the
-first step that runs rows on the schematic.
+because there is no ring yet. The plan's goal of 100 CPU minutes ("blotile
+architecture", section 7) applies from the first step that runs rows on the
+schematic.
 
-**P2.** Covered at step 4 by the remedy of fewer, wider fingers. The switches
-of ``filter_core`` are redrawn from 20 fingers of 2.25 um to 5 fingers, of
-6 um at the sized width of 30 um, which cuts the switch instances from 160 to
-40. The cost per simulated ns before and after the change, and the
-gate-resistance check, are given in the budget report, section 2.
+**P2.** Partly covered. The switches of ``filter_core`` are redrawn from 20
+fingers of 2.25 um to 5 fingers, of 6 um at the sized width of 30 um, which
+cuts the switch instances from 160 to 40. The cost per simulated ns before
+and after the change is given in the CPU budget report, section 1, and the
+gate-resistance check in its section 2. The multi-finger drivers of the
+command circuit are not drawn yet, and their instance count belongs to the
+budget report of the command-circuit step.
 
 **P3.** Not covered yet. It belongs to the command-circuit step, with the
 startup bench covering the release of the bypass switches, the phase-noise

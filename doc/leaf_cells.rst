@@ -6,10 +6,10 @@ The filter core of ``npath_bpf`` is built from three leaf devices: the NMOS
 path switch ``sw_nmos``, the MIM half-unit ``cmim_unit`` and the rppd unit
 ``rppd_unit``. Each is drawn by one procedure of the blotile package, so the
 arrays can place it again at other sizes, and each passes the kit's DRC, LVS
-with sizes and extraction in ``signoff run``. The sizes and wiring of
-section 4 come from the signoff run of commit f6f5fe5, and those of
-``sw_nmos`` from commit 785da0e, where the switch was redrawn in 5 fingers of
-6 um. The corner table of section 5 names its own run.
+with sizes and extraction in ``signoff run``. The sizes, wiring and
+extracted capacitances of section 4 come from ``signoff run
+signoff/npath_bpf.toml`` at commit 91db446, and the corner table of section 5
+names its own run.
 
 
 1. sw_nmos
@@ -25,8 +25,8 @@ common node X, because its X strap and path pins then stack up without
 crossing. A p+ tap strip below the lower gate bar ties the body.
 
 The fingers are few and wide because Magic extracts one device per finger
-and each costs a model evaluation in every simulation (budget report,
-section 2). The gate resistance of a 6 um finger fed from both ends is
+and each costs a model evaluation in every simulation (CPU budget report,
+sections 1 and 2). The gate resistance of a 6 um finger fed from both ends is
 about 27 Ohm, 5.4 Ohm for the five together, which with the gate capacitance
 gives a time constant near 0.3 ps against clock edges of 30 ps.
 
@@ -83,7 +83,8 @@ MIM.a, MIM.f and MIM.g) and -strap (the strap width, at least TM1.a).
 The unit is an rppd body of 4 um by 3.6 um, with its current along the
 3.6 um side (0.9 squares). One row of 11 poly contacts sits Rppd.c beyond
 each end of the SalBlock. ``res_array`` draws two units of 4 um by 5.905 um
-with the same procedure, in series for the 800 Ohm of the filter. A p+ tap strip 1 um below the poly carries the substrate terminal.
+with the same procedure, in series for the 800 Ohm of the filter. A p+ tap
+strip 1 um below the poly carries the substrate terminal.
 
 Magic writes no EXTBlock (111/0) for rppd, and without it the kit's
 extraction finds no resistor. The procedure therefore marks the poly with
@@ -119,9 +120,9 @@ rppd_unit  4.82 x 5.53       26.655       2.956
 =========  ================  ===========  =============
 
 Of the switch's wiring, 4.5 fF lies between D and S (the two Metal2 straps)
-and 1.5 fF between the gate and each of them. Of the capacitor's, 41 fF lies between the
-bottom plate and the substrate and 9.9 fF between the top plate and the
-substrate.
+and 1.5 fF between the gate and each of them. Of the capacitor's, 41 fF lies
+between the bottom plate and the substrate and 9.9 fF between the top plate
+and the substrate.
 
 The extracted rppd netlist holds the resistor body as a separate node with
 1.63 fF to SUB and 0.13 fF to each head. The rppd model carries its own body
@@ -159,8 +160,9 @@ device from its small-signal gate capacitance summed over the gate level
 (42.2 fC at tt), which is the gate wiring of the extracted cell. The test
 driver repeats these five comparisons on every run.
 
-Ron at ss_hot is 57 Ohm, 6.4% of the 891 Ohm of the core at that corner. At
-the crossing of ss transistors with bcs passives it is 7.8% of R, the
+Ron at ss_hot is 57 Ohm, 6.4% of the 891 Ohm of the core at that corner,
+against the Ron near 10% of R at ss_hot of "blotile architecture", section
+1.1. At the crossing of ss transistors with bcs passives it is 7.8% of R, the
 greatest share, which sets the least rejection.
 
 

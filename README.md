@@ -1,14 +1,13 @@
 # blotile
 
 blotile is a library of Magic Tcl procedures that draw layout primitives for
-IHP SG13G2 with the 1.2 V sg13_lv devices. It is to be proved by
-`npath_bpf`, a pseudo 8-path switched-capacitor bandpass filter with its own
-ring VCO, XOR command circuit and replica-bias loop, which is not complete
-yet. The filter core is drawn whole: its
-leaf devices (`sw_nmos`, `cmim_unit`, `rppd_unit`), the arrays
-`switch_bank`, `cap_array` and `res_array`, and `filter_core`, which places
-and routes the three arrays. The leaf cells of the command circuit
-(`delay_cell`, `xor2`, `inv_buf`, and the guard rings `ptap_ring` and
+IHP SG13G2 with the 1.2 V sg13_lv devices. It is to be proved by `npath_bpf`,
+a pseudo 8-path switched-capacitor bandpass filter with its own ring VCO, XOR
+command circuit and replica-bias loop, which is not complete yet. The filter
+core is drawn whole: its leaf devices (`sw_nmos`, `cmim_unit`, `rppd_unit`),
+the arrays `switch_bank`, `cap_array` and `res_array`, and `filter_core`,
+which places and routes the three arrays. The leaf cells of the command
+circuit (`delay_cell`, `xor2`, `inv_buf`, and the guard rings `ptap_ring` and
 `nwell_ring`) are drawn as well. Every cell passes DRC, LVS and extraction.
 The sizes of the filter core come from the sizing script, which takes its
 margins at the CI corners and at the crossings of transistor and passive
