@@ -126,8 +126,9 @@ proc sizing::rows {inputs} {
     return $rows
 }
 
-# A simple reST table whose header row starts with the given columns. Returns
-# a dict of corner to column to number.
+# A simple reST table whose header row starts with the given columns, with
+# every cell inside the columns of its rule. Returns a dict of corner to
+# column to number.
 proc sizing::read_table {path what header} {
     set lines [split [slurp $path $what] \n]
     set rule {^=+( +=+)*\s*$}
@@ -158,6 +159,17 @@ proc sizing::read_table {path what header} {
             if {[dict exists $table $corner]} {
                 error "sizing: $what table of $path has two rows for $corner"
             }
+
+            # A figure shifted across a column edge would leave a good number
+            # in the column, so text between or past the columns is refused.
+            set outside $line
+            foreach span [lreverse $spans] {
+                set outside [string replace $outside {*}$span]
+            }
+            if {[string trim $outside] ne ""} {
+                error "sizing: $what table of $path has text outside its columns in the row of $corner"
+            }
+
             foreach name [lrange $header 1 end] span [lrange $spans 1 end] {
                 set cell [string range $line {*}$span]
                 dict set table $corner $name [value $cell "$name at $corner in $path"]

@@ -79,6 +79,25 @@ fails  sizing_crossing_share_whole {
 fails  sizing_crossing_negative {
     sizing::read_inputs leaf [sizing_leaf_copy leaf.rst ss_hot_bcs {list [string map {57.208 -5.208} $line]}]
 } {NONE} {*Ron (Ohm) at ss_hot_bcs is -5.208, not positive*}
+fails  sizing_crossing_zero {
+    sizing::read_inputs leaf [sizing_leaf_copy leaf.rst ss_hot_bcs {list [string map {43.34 0.000} $line]}]
+} {NONE} {*Gate (fC) at ss_hot_bcs is 0.0, not positive*}
+check  sizing_crossing_share_under {
+    set inputs [sizing::read_inputs leaf [sizing_leaf_copy leaf.rst ss_hot_bcs {list [string map {0.3448 0.9999} $line]}]]
+    dict get $inputs ss_hot_bcs share
+} 0.9999
+
+# Ron moved one place into the gap before its column, Cx run one digit past
+# the last column, and a row without its Cx
+fails  sizing_crossing_between_columns {
+    sizing::read_inputs leaf [sizing_leaf_copy leaf.rst ss_hot_bcs {list [string map {{ss_hot_bcs   57.208} {ss_hot_bcs  57.208 }} $line]}]
+} {NONE} {*leaf table of*has text outside its columns in the row of ss_hot_bcs*}
+fails  sizing_crossing_past_columns {
+    sizing::read_inputs leaf [sizing_leaf_copy leaf.rst ss_hot_bcs {list [string map {246.41 246.4133} $line]}]
+} {NONE} {*leaf table of*has text outside its columns in the row of ss_hot_bcs*}
+fails  sizing_crossing_short_row {
+    sizing::read_inputs leaf [sizing_leaf_copy leaf.rst ss_hot_bcs {list [regsub {\s+\S+$} $line {}]}]
+} {NONE} {*Cx (fF) at ss_hot_bcs*is '', not a number*}
 fails  sizing_leaf_truncated {
     set path [sizing_copy leaf.rst doc/leaf_char.rst {}]
     set handle [open $path r]
@@ -143,6 +162,17 @@ check  sizing_analytic_tau {
     within [dict get [sizing::analytic 500.0 50.0 12.5e-12 0.3e-12 400e6] tau_ns] 60.0 1e-9
 } 1
 
+# Node-X loss at R 500 Ohm, Ron 50 Ohm, 12.5 pF, 0.3 pF at X and 400 MHz.
+# The paths take 1 / (8 x 550 Ohm) = 227.273 uS and X loses
+# Fo Cx (1 - cos 45 deg) = 35.147 uS, together 262.420 uS. Q is
+# pi C Fo / 262.420 uS = 59.8581, the band 262.420 uS / (pi C) = 6.68247 MHz,
+# and the centre Fo - Fo Cx sin 45 deg / (2 pi C) = 400 - 1.08038 MHz.
+check  sizing_analytic_cx {
+    set figures [sizing::analytic 500.0 50.0 12.5e-12 0.3e-12 400e6]
+    list [within [dict get $figures q] 59.8581 1e-5] [within [dict get $figures bw_mhz] 6.68247 1e-5] \
+        [within [dict get $figures centre_hz] 398.91962e6 1e-8]
+} {1 1 1}
+
 # The far tones sit at Fo + 50 MHz and one bin inside Fo - 50 MHz, on the
 # 2.5 MHz grid of 200 periods at 500 MHz, and the lesser side counts
 check  sizing_response_far_tones {
@@ -154,6 +184,34 @@ check  sizing_response_far_tones {
         [within [dict get $figures rej_lower_db] $lower 1e-9] \
         [within [dict get $figures rej_db] [expr {min($upper, $lower)}] 1e-9]
 } {1 1 1}
+
+# At 333 MHz the window holds 133 periods, so the bin is 333/133 MHz and the
+# far tones sit 20 bins above and 19 bins below Fo
+check  sizing_response_far_grid {
+    set fo 333e6
+    set figures [sizing::response 800.0 60.0 8e-12 250e-15 $fo 20e-12]
+    lassign [sizing::peak 800.0 60.0 8e-12 250e-15 $fo 20e-12] centre top
+    set upper [sizing::size 800.0 60.0 8e-12 250e-15 $fo [expr {$fo + 20 * $fo / 133}] 20e-12]
+    set lower [sizing::size 800.0 60.0 8e-12 250e-15 $fo [expr {$fo - 19 * $fo / 133}] 20e-12]
+    list [within [dict get $figures rej_upper_db] [expr {20 * log10($top / $upper)}] 1e-9] \
+        [within [dict get $figures rej_lower_db] [expr {20 * log10($top / $lower)}] 1e-9]
+} {1 1}
+
+# The lesser rejection counts on either side: below Fo with 250 fF at X and
+# 20 ps (18.05 dB against 18.76 dB), above it with 10 fF and no gap
+# (20.41 dB against 20.66 dB)
+check  sizing_response_worst_side_both_orders {
+    set sides {}
+    foreach {cx gap} {250e-15 20e-12 10e-15 0} {
+        set figures [sizing::response 800.0 60.0 8e-12 $cx 500e6 $gap]
+        set above [dict get $figures rej_upper_db]
+        set below [dict get $figures rej_lower_db]
+        lappend sides [expr {$above < $below ? "above" : "below"}] \
+            [within [dict get $figures rej_db] [expr {min($above, $below)}] 1e-9]
+    }
+    set sides
+} {below 1 above 1}
+
 # The peak found lies above the gain a tenth of a band either side of it
 # and at the first-order centre
 check  sizing_peak_is_top {
@@ -288,6 +346,28 @@ fails  sizing_no_design {
     sizing::search $inputs
 } {NONE} {*no design of the grids keeps 1.0 dB of margin within the MIM area limit*}
 
+# Designs of R 800 Ohm and W 30 um alone, with the MIM unit lengthened so
+# that the area limit allows the given share of the C that design needs
+proc sizing_capped {share} {
+    global sizing_inputs
+    set inputs $sizing_inputs
+    lassign [dict get $inputs unit] width length
+    set ratio [expr {[sizing::most_c $inputs] / ([sizing::least_c $inputs 800 30] * $share)}]
+    dict set inputs unit [list $width [expr {$length * $ratio}]]
+    set grids [list $sizing::r_grid $sizing::w_grid]
+    set sizing::r_grid {800}
+    set sizing::w_grid {30}
+    try {
+        sizing::designs $inputs
+    } finally {
+        lassign $grids sizing::r_grid sizing::w_grid
+    }
+}
+
+# C 0.1% above the largest C of the MIM area limit and 0.1% below it
+check  sizing_mim_cap_over  {llength [sizing_capped 0.999]} 0
+check  sizing_mim_cap_under {lrange [lindex [sizing_capped 1.001] 0] 1 2} {800 30}
+
 # Gate drive: 8 switches of 30 um, 52.41 fC at ff_cold, 500 MHz: 0.2096 mA.
 # MIM area: 8 paths of 8.762 pF at 6.7762 pF per 4,500 um2: 46,551 um2.
 check  sizing_drive_hand {
@@ -345,6 +425,87 @@ check  sizing_report_lines {
         [dict get $sizing_design margin]] $text]
     lappend found [regexp -line {^ss_hot_bcs .*$} $text] [regexp -line {^ff_cold_wcs .*$} $text]
 } {1 1 1 1 1}
+
+# Fields of the rows of a report table under its header line
+proc sizing_report_rows {text header count} {
+    set lines [split $text \n]
+    set at [lsearch -regexp $lines $header]
+    if {$at < 0} {
+        error "sizing: the report has no table under $header"
+    }
+    lmap line [lrange $lines $at+1 $at+$count] {
+        regexp -all -inline {\S+} $line
+    }
+}
+
+# Every corner row holds R, Ron, C, Cx and the gap of its own corner for the
+# chosen design, the band at 500 MHz, tau, and Q at 300, 400 and 500 MHz
+check  sizing_report_corners {
+    set rows [sizing_report_rows [sizing::report $sizing_inputs $sizing_result] {^Corner +R_Ohm } 5]
+    set wrong {}
+    foreach corner $sizing::corners row $rows {
+        lassign [sizing::corner $sizing_inputs $corner [dict get $sizing_design r] \
+            [dict get $sizing_design c] [dict get $sizing_design width]] resistance ron capacitance cx gap
+        set expected [list $corner [format %.1f $resistance] [format %.2f $ron] \
+            [format %.3f [expr {$capacitance * 1e12}]] [format %.1f [expr {$cx * 1e15}]] \
+            [format %.1f [expr {$gap * 1e12}]]]
+        set figures [sizing::analytic $resistance $ron $capacitance $cx 500e6]
+        lappend expected [format %.2f [dict get $figures bw_mhz]] [format %.1f [dict get $figures tau_ns]]
+        foreach fo {300e6 400e6 500e6} {
+            lappend expected [format %.1f [dict get [sizing::analytic $resistance $ron $capacitance $cx $fo] q]]
+        }
+        if {$row ne $expected} {
+            lappend wrong $row
+        }
+    }
+    set wrong
+} {}
+
+# With the phase_gap row at 10 ps, loss and offset are those of the model
+# at 10 ps and the rejections above and below Fo those at the designed 20 ps
+check  sizing_report_model {
+    set inputs $sizing_inputs
+    dict set inputs phase_gap.min 10.0
+    set text [sizing::report $inputs $sizing_result]
+    set wrong [expr {[regexp {loss and offset with a gap of 10 ps, +rejection with 20 ps} $text] ? {} : {title}}]
+    foreach corner $sizing::corners row [sizing_report_rows $text {^Corner +Loss_dB } 5] {
+        set figures {}
+        foreach gap {10.0 20.0} {
+            lassign [sizing::corner $inputs $corner [dict get $sizing_design r] \
+                [dict get $sizing_design c] [dict get $sizing_design width] $gap] resistance ron capacitance cx edges
+            dict set figures $gap [sizing::response $resistance $ron $capacitance $cx 500e6 $edges]
+        }
+        set expected [list $corner [format %.2f [dict get $figures 10.0 il_db]] \
+            [format %.2f [dict get $figures 20.0 rej_upper_db]] [format %.2f [dict get $figures 20.0 rej_lower_db]] \
+            [format %.3f [dict get $figures 10.0 offset_pct]]]
+        if {$row ne $expected} {
+            lappend wrong $row
+        }
+    }
+    set wrong
+} {}
+
+# The design table holds the chosen design, the runner-up and the widest of
+# the search, and none when there is no runner-up
+proc sizing_design_row {name entry} {
+    list $name [format %.1f [dict get $entry r]] [format %.3f [expr {[dict get $entry c] * 1e12}]] \
+        [format %.1f [dict get $entry width]] [format %.2f [dict get $entry margin]] \
+        [format %.3f [expr {[dict get $entry drive] * 1e3}]] [format %.0f [dict get $entry area]]
+}
+check  sizing_report_designs {
+    set rows [sizing_report_rows [sizing::report $sizing_inputs $sizing_result] {^Design +R_Ohm } 3]
+    set expected {}
+    foreach name {chosen runner-up widest} key {chosen runner_up widest} {
+        lappend expected [sizing_design_row $name [dict get $sizing_result $key]]
+    }
+    expr {$rows eq $expected}
+} 1
+check  sizing_report_no_runner_up {
+    set result $sizing_result
+    dict set result runner_up {}
+    set rows [sizing_report_rows [sizing::report $sizing_inputs $result] {^Design +R_Ohm } 3]
+    list [lindex $rows 1] [expr {[lindex $rows 2] eq [sizing_design_row widest [dict get $result widest]]}]
+} {{runner-up none} 1}
 
 # The tones bench settles for 5 tau of ss_hot at least
 check  sizing_settle {
