@@ -140,6 +140,28 @@ fails  measure_end_one_step_short {
     set times [measure_grid 0 [expr {$measure_t1 - 50e-12}]]
     tones::bin $times [measure_signal $times 0 $measure_sine] [lindex $measure_sine 0 0] $measure_t0 $measure_span
 } {NONE} {*samples end at 7.9995*before the window ends*}
+
+# End of the samples 0.3 ps and 0.5 ps short of the window, either side of
+# its allowance of 0.4 ps
+check  measure_end_inside_allowance {
+    set times [measure_grid 0 [expr {$measure_t1 - 0.3e-12}]]
+    expr {[tones::magnitude [tones::bin $times [measure_signal $times 0 $measure_sine] [lindex $measure_sine 0 0] $measure_t0 $measure_span]] > 0.0099}
+} 1
+fails  measure_end_past_allowance {
+    set times [measure_grid 0 [expr {$measure_t1 - 0.5e-12}]]
+    tones::bin $times [measure_signal $times 0 $measure_sine] [lindex $measure_sine 0 0] $measure_t0 $measure_span
+} {NONE} {*samples end at*before the window ends*}
+
+# Start of the samples 39 ps and 41 ps late, either side of its allowance
+# of 40 ps
+check  measure_start_inside_allowance {
+    set times [measure_grid 39e-12]
+    expr {[tones::magnitude [tones::bin $times [measure_signal $times 0 $measure_sine] [lindex $measure_sine 0 0] $measure_t0 $measure_span]] > 0.0099}
+} 1
+fails  measure_start_past_allowance {
+    set times [measure_grid 41e-12]
+    tones::bin $times [measure_signal $times 0 $measure_sine] [lindex $measure_sine 0 0] $measure_t0 $measure_span
+} {NONE} {*samples start at*after the window*}
 fails  measure_start_one_step_late {
     set times [measure_grid 50e-12]
     tones::bin $times [measure_signal $times 0 $measure_sine] [lindex $measure_sine 0 0] $measure_t0 $measure_span
@@ -219,6 +241,37 @@ check  measure_fit_error {
     set q_error [dict get [tones::fit_error $freqs $gains] q_err_pct]
     expr {$q_error > 0.5 && $q_error < 5}
 } 1
+
+# Changes of Q, centre and peak for a 1 % error on each gain in turn, as a
+# root sum of squares
+proc measure_fit_spread {freqs gains} {
+    set base [tones::fit $freqs $gains]
+    set sums {0.0 0.0 0.0}
+    for {set i 0} {$i < [llength $gains]} {incr i} {
+        set moved $gains
+        lset moved $i [lmap part [lindex $gains $i] {expr {$part * 1.01}}]
+        set other [tones::fit $freqs $moved]
+        set changes [list \
+            [expr {[dict get $other q] / [dict get $base q] - 1}] \
+            [expr {[dict get $other fc] / [dict get $base fc] - 1}] \
+            [expr {20 * log10([dict get $other h0] / [dict get $base h0])}]]
+        set sums [lmap sum $sums change $changes {expr {$sum + $change ** 2}}]
+    }
+    lassign $sums q fc h0
+    list [expr {100 * sqrt($q)}] [expr {100 * sqrt($fc)}] [expr {sqrt($h0)}]
+}
+
+# Errors of Q in %, centre in % and peak in dB of the fit with feedthrough
+check  measure_fit_error_spread {
+    lassign [measure_points {1 -2 3 -4} {
+        lassign [measure_pole 0.8 [expr {120 * ($f - 400.4e6) / 400.4e6}]] re im
+        list [expr {$re + 0.1}] $im
+    }] freqs gains
+    set error [tones::fit_error $freqs $gains]
+    lassign [measure_fit_spread $freqs $gains] q fc h0
+    list [close_to [dict get $error q_err_pct] $q] [close_to [dict get $error fc_err_pct] $fc] \
+        [close_to [dict get $error h0_err_db] $h0]
+} {1 1 1}
 fails  measure_fit_two_points {tones::fit {399e6 401e6} {{0.5 0} {0.5 0}}} {NONE} {*2 points, a fit needs 3*}
 fails  measure_fit_zero_gain {tones::fit {399e6 400e6 401e6} {{0.5 0} {0 0} {0.5 0}}} {NONE} {*gain 0 0 at 4e+08 Hz*}
 fails  measure_fit_flat {tones::fit {390e6 400e6 410e6} {{1 0} {1 0} {1 0}}} {NONE} {*fit has no peak*}
@@ -256,6 +309,12 @@ foreach {name from to pattern} {
     on_clock   "tones 1"    "tones 0"     {*tone on the clock*}
     no_tones   "tones 1 -2 3 -4" "tones"  {*no value for tones*}
     three_far  "far 20 -19" "far 20 -19 21" {*far has 3 tones*}
+    fo_zero    "fo_mhz 400" "fo_mhz 0"    {*fo_mhz at tones.plan:1 must be one positive*}
+    fo_below   "fo_mhz 400" "fo_mhz -400" {*fo_mhz at tones.plan:1 must be one positive*}
+    fo_two     "fo_mhz 400" "fo_mhz 400 500" {*fo_mhz at tones.plan:1 must be one positive*}
+    settle_below "settle 160" "settle -1" {*negative settle*}
+    tone_twice "tones 1 -2 3 -4" "tones 1 -2 3 1" {*repeated tone*}
+    far_near   "far 20 -19" "far 3 -19"   {*repeated tone*}
 } {
     fails measure_plan_$name {
         set path [measure_write plan_$name/tones.plan [string map [list $from $to] $measure_short]]
@@ -275,6 +334,7 @@ foreach {name text pattern} [list \
     fields     "[join $measure_rows \n] 1.0\n"                 {*4 fields at wave.dat:4*} \
     garbled    [string map {3.100 3.1x0} [join $measure_rows \n]] {*'3.1x0*' at wave.dat:3 is not a number*} \
     decreasing [string map {4.200 3.900} [join $measure_rows \n]] {*time 3.9*at wave.dat:4 does not follow 4.1*} \
+    equal      [string map {4.200 4.100} [join $measure_rows \n]] {*time 4.1*at wave.dat:4 does not follow 4.1*} \
 ] {
     fails measure_wave_$name [list tones::read_wave [measure_write wave_$name/wave.dat $text]] {NONE} $pattern
 }
@@ -307,15 +367,83 @@ check  measure_hand {
         [close_to [dict get $figures offset_pct] 0.3 1e-4] \
         [close_to [dict get $figures centre_mhz] 398.8 1e-6] \
         [close_to [dict get $figures rej_db] 22.9727 5e-5] \
+        [close_to [dict get $figures rej_upper_db] 22.9727 5e-5] \
         [close_to [dict get $figures rej_lower_db] 23.1592 5e-5] \
         [expr {[dict get $figures fit_rms_pct] < 0.01}]
-} {1 1 1 1 1 1 1}
+} {1 1 1 1 1 1 1 1}
+
+# Frequencies and complex gains of the near tones of a run
+proc measure_near {plan wave} {
+    set freqs {}
+    set gains {}
+    foreach pair [tones::gains $plan $wave] {
+        lassign $pair offset gain
+        if {$offset ni [dict get $plan far]} {
+            lappend freqs [tones::frequency $plan $offset]
+            lappend gains $gain
+        }
+    }
+    list $freqs $gains
+}
+
+# Errors of the hand case under the names of the run figures
+check  measure_hand_errors {
+    set figures [tones::figures $measure_plan $measure_wave]
+    lassign [measure_fit_spread {*}[measure_near $measure_plan $measure_wave]] q fc h0
+    list [close_to [dict get $figures q_err_pct] $q] [close_to [dict get $figures offset_err_pct] $fc] \
+        [close_to [dict get $figures il_err_db] $h0]
+} {1 1 1}
+
+# Near tones of the hand case rippled by 3 % up and down in turn, which one
+# resonance cannot follow. The residue is the rms of fit / gain - 1, with the
+# fit evaluated here from its coefficients.
+check  measure_hand_ripple {
+    set output [lmap tone [measure_filter $measure_input 0.78 398.8e6 58] sign {1 -1 1 -1 0 0} {
+        lreplace $tone 1 1 [expr {[lindex $tone 1] * (1 + 0.03 * $sign)}]
+    }]
+    set wave [dict replace $measure_wave vout [measure_signal $measure_times 0.29 $output]]
+    lassign [measure_near $measure_plan $wave] freqs gains
+    set fit [tones::fit $freqs $gains]
+    set square 0.0
+    foreach f $freqs gain $gains {
+        dict with fit {
+            set x [expr {$f / $reference - 1}]
+            set top    [list [expr {$a0r + $a1r * $x}] [expr {$a0i + $a1i * $x}]]
+            set bottom [list [expr {1 + $b1r * $x}] [expr {$b1i * $x}]]
+        }
+        lassign $top tr ti
+        lassign $bottom br bi
+        lassign $gain gr gi
+        set den_r [expr {$br * $gr - $bi * $gi}]
+        set den_i [expr {$br * $gi + $bi * $gr}]
+        set norm  [expr {$den_r ** 2 + $den_i ** 2}]
+        set re [expr {($tr * $den_r + $ti * $den_i) / $norm - 1}]
+        set im [expr {($ti * $den_r - $tr * $den_i) / $norm}]
+        set square [expr {$square + $re ** 2 + $im ** 2}]
+    }
+    set rms [expr {100 * sqrt($square / 4)}]
+    set figures [tones::figures $measure_plan $wave]
+    list [expr {$rms > 0.5}] [close_to [dict get $figures fit_rms_pct] $rms 1e-6]
+} {1 1}
+
+# Phase of vout / vin at 395 MHz is -atan(Q (f/fc - fc/f))
 check  measure_sweep {
     set plan [dict replace $measure_plan tones -2 far {}]
     set figures [tones::figures $plan $measure_wave]
+    set detune [expr {58 * (395 / 398.8 - 398.8 / 395)}]
     list [dict keys $figures] [close_to [dict get $figures freq_mhz] 395] \
-        [close_to [dict get $figures gain_db] [expr {20 * log10(0.78 / sqrt(1 + 58 ** 2 * (395 / 398.8 - 398.8 / 395) ** 2))}] 1e-3]
-} {{fo_mhz bin freq_mhz gain_db phase_deg} 1 1}
+        [close_to [dict get $figures gain_db] [expr {20 * log10(0.78 / sqrt(1 + $detune ** 2))}] 1e-3] \
+        [close_to [dict get $figures phase_deg] [expr {-atan($detune) * 180 / $measure_pi}] 1e-5]
+} {{fo_mhz bin freq_mhz gain_db phase_deg} 1 1 1}
+fails  measure_sweep_two_tones {
+    tones::figures [dict replace $measure_plan tones {1 -2} far {}] $measure_wave
+} {NONE} {*2 tones and no far tones*}
+fails  measure_far_above {
+    tones::figures [dict replace $measure_plan tones {1 -2 -4} far {20 3}] $measure_wave
+} {NONE} {*far tones 20 3 are on one side of the clock*}
+fails  measure_far_below {
+    tones::figures [dict replace $measure_plan tones {1 -2 3} far {-4 -19}] $measure_wave
+} {NONE} {*far tones -4 -19 are on one side of the clock*}
 
 check  measure_post {
     set text [exec env SIGNOFF_DIR=$measure_run tclsh [file join $root measure tones_post.tcl]]
@@ -342,3 +470,13 @@ check  measure_post_broken {
         [lrange [dict get $options -errorcode] 0 0] [string match "tones: samples end at*" $text] \
         [string first " = " $text]
 } {1 CHILDSTATUS 1 -1}
+
+# ------------------------------------------------------------------------------
+# Runs of ngspice
+# ------------------------------------------------------------------------------
+
+# Error in the log of a run that exits with 0
+fails  measure_ngspice_error_line {
+    tones::ngspice [file join $measure_dir error_line] \
+        [tones::read_text [file join $measure_cases error_line.sp] deck]
+} {NONE} {*ngspice failed (Error: RHS "v(nowhere) / v(in)" invalid)*}

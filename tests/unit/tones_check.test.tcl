@@ -61,6 +61,25 @@ check  check_sweep_q_past {
     check_failed [check_sweep_rows $check_short [check_fit 399.0 1.5 59.27]]
 } Q
 
+# Loss and Q exactly at their limits and just past, on a lossless fit. Q of
+# 64.5 and 63.5 against 64 differ by exactly 0.78125 %.
+set check_edge_short {centre_mhz 399.0 il_db 0.1 q 64.0 q_err_pct 0.78125}
+check  check_sweep_loss_at_limit {
+    list [check_failed [check_sweep_rows $check_edge_short [check_fit 399.0 0.0 64.0]]] \
+        [check_failed [check_sweep_rows [dict replace $check_edge_short il_db -0.1] [check_fit 399.0 0.0 64.0]]]
+} {{} {}}
+check  check_sweep_loss_just_past {
+    check_failed [check_sweep_rows [dict replace $check_edge_short il_db 0.101] [check_fit 399.0 0.0 64.0]]
+} {{Loss (dB)}}
+check  check_sweep_q_at_limit {
+    list [check_failed [check_sweep_rows $check_edge_short [check_fit 399.0 0.1 64.5]]] \
+        [check_failed [check_sweep_rows $check_edge_short [check_fit 399.0 0.1 63.5]]]
+} {{} {}}
+check  check_sweep_q_just_past {
+    list [check_failed [check_sweep_rows $check_edge_short [check_fit 399.0 0.1 64.51]]] \
+        [check_failed [check_sweep_rows $check_edge_short [check_fit 399.0 0.1 63.49]]]
+} {Q Q}
+
 set check_run_short {gain_p1_db -4.6 gain_m2_db -5.5 gain_p3_db -10.3 gain_m4_db -10.8
     rej_upper_db 19.9 rej_lower_db 19.6 il_db 1.44 q 60.0 q_err_pct 1.2}
 check  check_step_inside {
@@ -75,6 +94,28 @@ check  check_step_far_past {
 check  check_step_q_past {
     check_failed [check_run_rows $check_run_short [dict replace $check_run_short q 60.73]]
 } q
+
+# Each figure of a run exactly at its limit, either way, and just past
+set check_run_edge {gain_p1_db 0.0 gain_m2_db 0.0 gain_p3_db 0.0 gain_m4_db 0.0
+    rej_upper_db 0.0 rej_lower_db 0.0 il_db 0.0 q 64.0 q_err_pct 0.78125}
+foreach figure {gain_p1_db gain_m2_db gain_p3_db gain_m4_db rej_upper_db rej_lower_db il_db} {
+    check  check_run_${figure}_at_limit {
+        list [check_failed [check_run_rows $check_run_edge [dict replace $check_run_edge $figure 0.1]]] \
+            [check_failed [check_run_rows $check_run_edge [dict replace $check_run_edge $figure -0.1]]]
+    } {{} {}}
+    check  check_run_${figure}_just_past {
+        list [check_failed [check_run_rows $check_run_edge [dict replace $check_run_edge $figure 0.101]]] \
+            [check_failed [check_run_rows $check_run_edge [dict replace $check_run_edge $figure -0.101]]]
+    } [list $figure $figure]
+}
+check  check_run_q_at_limit {
+    list [check_failed [check_run_rows $check_run_edge [dict replace $check_run_edge q 64.5]]] \
+        [check_failed [check_run_rows $check_run_edge [dict replace $check_run_edge q 63.5]]]
+} {{} {}}
+check  check_run_q_just_past {
+    list [check_failed [check_run_rows $check_run_edge [dict replace $check_run_edge q 64.51]]] \
+        [check_failed [check_run_rows $check_run_edge [dict replace $check_run_edge q 63.49]]]
+} {q q}
 
 # The fit of the sweep on a known resonance: 0.8 with Q 60 at 399.2 MHz, and
 # each run printed to five digits as signoff does
