@@ -59,13 +59,14 @@ proc blotile::route_table {} {
 
 # Checks that the groups of nets carry equal wiring. groups is a dict of
 # name to nets, whose lengths add up; every layer must agree within
-# tolerance nm and every via stack count exactly. Returns the summed table.
+# tolerance nm and every via stack count exactly. A layer that one group
+# has and another lacks is an error. Returns the summed table.
 proc blotile::route_match {table groups {tolerance 100}} {
     if {[dict size $groups] < 2} {
         error "blotile: route_match: needs two groups or more" {} {BLOTILE PARAM}
     }
     set sums [dict create]
-    set keys {}
+    set holders [dict create]
     dict for {name nets} $groups {
         set sum [dict create]
         foreach net $nets {
@@ -74,18 +75,21 @@ proc blotile::route_match {table groups {tolerance 100}} {
             }
             dict for {layer value} [dict get $table $net] {
                 dict incr sum $layer $value
-                lappend keys $layer
+                dict set holders $layer $name
             }
         }
         dict set sums $name $sum
     }
-    set keys [lsort -unique $keys]
-    foreach key $keys {
+    foreach key [lsort [dict keys $holders]] {
         set limit [expr {[string match stack* $key] ? 0 : $tolerance}]
         set least {}
         set most {}
         dict for {name sum} $sums {
-            set value [expr {[dict exists $sum $key] ? [dict get $sum $key] : 0}]
+            if {![dict exists $sum $key]} {
+                error "blotile: route_match: $name has no $key, which [dict get $holders $key] has" \
+                    {} {BLOTILE ROUTE}
+            }
+            set value [dict get $sum $key]
             if {$least eq "" || $value < [lindex $least 1]} {
                 set least [list $name $value]
             }

@@ -23,6 +23,12 @@ proc lengthened {table net layer length} {
     return $table
 }
 
+# Route table with one net's layer taken out
+proc without {table net layer} {
+    dict unset table $net $layer
+    return $table
+}
+
 # Labels with the texts of two labels exchanged
 proc swapped_labels {labels first second} {
     set a [lsearch -index 0 -exact $labels $first]
@@ -112,14 +118,14 @@ check  centroid_swapped_late {
     lindex [dict get $options -errorcode] 1
 } CENTROID
 
-# Two pieces a net: A about the origin, B about a point dx to the right
-proc centroid_case {dx} {
+# Two pieces a net: A about the origin, B about the point dx dy
+proc centroid_case {dx {dy 0}} {
     set shapes [list {mimcap -2500 -500 -1500 500} {mimcap 1500 -500 2500 500} \
-        [list mimcap [expr {$dx - 500}] 1500 [expr {$dx + 500}] 2500] \
-        [list mimcap [expr {$dx - 500}] -2500 [expr {$dx + 500}] -1500]]
+        [list mimcap [expr {$dx - 500}] [expr {$dy + 1500}] [expr {$dx + 500}] [expr {$dy + 2500}]] \
+        [list mimcap [expr {$dx - 500}] [expr {$dy - 2500}] [expr {$dx + 500}] [expr {$dy - 1500}]]]
     set labels [list {A metal6 -2010 -10 -1990 10 {}} {A metal6 1990 -10 2010 10 {}} \
-        [list B metal6 [expr {$dx - 10}] 1990 [expr {$dx + 10}] 2010 {}] \
-        [list B metal6 [expr {$dx - 10}] -2010 [expr {$dx + 10}] -1990 {}]]
+        [list B metal6 [expr {$dx - 10}] [expr {$dy + 1990}] [expr {$dx + 10}] [expr {$dy + 2010}] {}] \
+        [list B metal6 [expr {$dx - 10}] [expr {$dy - 2010}] [expr {$dx + 10}] [expr {$dy - 1990}] {}]]
     return [list $shapes $labels]
 }
 check  centroid_at_tolerance {
@@ -135,6 +141,33 @@ check  centroid_past_reversed {
     catch {blotile::common_centroid $shapes $labels {B A} 5} message options
     list [lindex [dict get $options -errorcode] 1] [string match {*A has*} $message]
 } {CENTROID 1}
+
+# Default tolerance of 5 nm, met exactly and passed by 0.1 nm
+check  centroid_default_at {
+    lassign [centroid_case 5] shapes labels
+    dict get [blotile::common_centroid $shapes $labels {A B}] B
+} {5.0 0.0}
+fails  centroid_default_past {
+    lassign [centroid_case 5.1] shapes labels
+    blotile::common_centroid $shapes $labels {A B}
+} {BLOTILE CENTROID} {*B has*}
+check  centroid_diagonal_at {
+    lassign [centroid_case 3 4] shapes labels
+    dict get [blotile::common_centroid $shapes $labels {A B}] B
+} {3.0 4.0}
+fails  centroid_diagonal_past {
+    lassign [centroid_case 3 4.1] shapes labels
+    blotile::common_centroid $shapes $labels {A B}
+} {BLOTILE CENTROID} {*B has*}
+
+# A 2 um x 1 um piece about the origin and a 1 um square about 3 um, 1.5 um
+# weigh 2 to 1, so the centroid is at 1 um, 0.5 um.
+check  centroid_unequal_areas {
+    set shapes {{mimcap -1000 -500 1000 500} {mimcap 2500 1000 3500 2000}}
+    set labels {{A metal6 -10 -10 10 10 {}} {A metal6 2990 1490 3010 1510 {}}}
+    list [blotile::centroids $shapes $labels A] [blotile::centroids [lreverse $shapes] $labels A]
+} {{A {1000.0 500.0}} {A {1000.0 500.0}}}
+
 set centroid_labels {{A metal6 -10 -10 10 10 {}} {B metal6 990 -10 1010 10 {}}}
 fails  centroid_two_nets {
     blotile::centroids [list {mimcap -2000 -500 2000 500}] $centroid_labels {A B}
@@ -175,6 +208,20 @@ check  array_ring_strip_deleted {
 # Route-length match
 # ------------------------------------------------------------------------------
 
+# 10 um up and 5 um across on one wire and 2 um up on another make 17 um of
+# centre line. The boxes run half a width past each end.
+check  routes_bent_wire {
+    set boxes [blotile::wire N metal4 3000 {{0 0} {0 10000} {5000 10000}}]
+    blotile::wire N metal4 3000 {{5000 10000} {5000 12000}}
+    list [dict get [blotile::route_table] N metal4] $boxes
+} {17000 {{-1500 -1500 1500 11500} {-1500 8500 6500 11500}}}
+# Two via stacks of one net count 2
+check  routes_stack_count {
+    blotile::wire_stack N {0 0 3000 3000} 4 6
+    blotile::wire_stack N {0 10000 3000 13000} 4 6
+    blotile::route_table
+} {N {stack46 2}}
+
 blotile::use_backend record
 blotile::filter_core
 set core_table [blotile::route_table]
@@ -210,9 +257,35 @@ check  routes_at_tolerance {
 fails  routes_past_tolerance {
     blotile::route_match [lengthened $core_table C2 metal6 105] [path_groups] 100
 } {BLOTILE ROUTE} *metal6*
+check  routes_default_at {
+    dict size [blotile::route_match [lengthened $core_table C2 metal6 100] [path_groups]]
+} 8
+fails  routes_default_past {
+    blotile::route_match [lengthened $core_table C2 metal6 105] [path_groups]
+} {BLOTILE ROUTE} *metal6*
 fails  routes_extra_via {
     blotile::route_match [lengthened $core_table C4 stack46 1] [path_groups] 100000
 } {BLOTILE ROUTE} *stack46*
+
+# A layer on some paths and not on others, the first path short of it, a
+# later one, and one path alone with it
+fails  routes_first_no_metal6 {
+    blotile::route_match [without $core_table C0 metal6] [path_groups]
+} {BLOTILE ROUTE} {*path0 has no metal6, which path7 has*}
+fails  routes_late_no_stack {
+    blotile::route_match [without $core_table C6 stack46] [path_groups]
+} {BLOTILE ROUTE} {*path6 has no stack46, which path7 has*}
+fails  routes_lone_metal5 {
+    set table $core_table
+    dict set table C4 metal5 2000
+    blotile::route_match $table [path_groups]
+} {BLOTILE ROUTE} {*path0 has no metal5, which path4 has*}
+
+# Path 3 without its whole Metal4 run, from the array and from the bank
+fails  routes_no_metal4 {
+    blotile::route_match [without [without $core_table C3 metal4] S3 metal4] [path_groups]
+} {BLOTILE ROUTE} {*path3 has no metal4, which path7 has*}
+
 fails  routes_missing_net {
     blotile::route_match [dict remove $core_table S5] [path_groups]
 } {BLOTILE ROUTE} {*S5 of path5 has no route*}
