@@ -292,7 +292,9 @@ proc delay_range {results corners currents} {
 }
 
 # Rows of one corner from the generated report, keyed by tail current
+# A ring that stopped reads none for its frequency and delay.
 proc delay_read {file corner} {
+    global delay_number
     set handle [open $file r]
     set lines [split [read $handle] \n]
     close $handle
@@ -315,10 +317,25 @@ proc delay_read {file corner} {
                 return $rows
             }
         } elseif {$rules == 2} {
-            if {[llength $line] != 5} {
+            set fields [regexp -all -inline {\S+} $line]
+            if {[llength $fields] != 5} {
                 error "delay: $file: unreadable row '$line'"
             }
-            lassign $line current gain frequency delay swing
+            lassign $fields current gain frequency delay swing
+            set physical [list $current $frequency $delay $swing]
+            if {$frequency eq "none" && $delay eq "none"} {
+                set physical [list $current $swing]
+            }
+            foreach value [list $gain {*}$physical] {
+                if {![regexp $delay_number $value]} {
+                    error "delay: $file: unreadable figure '$value' in row '$line'"
+                }
+            }
+            foreach value $physical {
+                if {$value <= 0} {
+                    error "delay: $file: figure $value in row '$line' is not positive"
+                }
+            }
             dict set rows $current [dict create gain $gain f_ring_mhz $frequency \
                 delay_ps $delay swing_v $swing]
         }
@@ -369,7 +386,10 @@ proc char_runs {bench text} {
         }
         set settings [dict create corner $corner]
         foreach label $labels {
-            lassign [split $label =] name value
+            regexp {^(\w+)=(.*)$} $label - name value
+            if {![regexp $delay_number $value]} {
+                error "$bench: unreadable setting '$label' in '$line'"
+            }
             dict set settings $name $value
         }
         set figures {}

@@ -199,7 +199,7 @@ proc core_check_paths {corner figures} {
     }
     lassign [core_spread $values] mean spread
     set printed [dict get $figures c_mean_pf]
-    if {abs($printed / $mean - 1) > $core_mean_tolerance} {
+    if {abs($printed - $mean) > $core_mean_tolerance * $mean} {
         error "core: c_mean_pf=$printed at $corner, but the paths give [format %.5g $mean]"
     }
     set printed [dict get $figures c_spread_pct]

@@ -61,6 +61,48 @@ check  leaf_table_round_trip {
     list [dict get [leaf_read $path tt] ron_ohm] [dict get [leaf_read $path ss_hot_bcs] cx_ff]
 } {1.5 2.5}
 
+# Table of tt at 1.5 and ss_hot_bcs at 2.5 with one regsub on its lines,
+# read back at a corner
+proc leaf_read_case {pattern replacement corner} {
+    global root leaf_columns
+    set results {}
+    set conditions {}
+    foreach {name value} {tt 1.5 ss_hot_bcs 2.5} {
+        foreach {column figure form} $leaf_columns {
+            dict set results $name $figure $value
+        }
+        dict set conditions $name [dict create process ss vdd 1.14 temp 125]
+    }
+    set text [leaf_table $results {tt ss_hot_bcs} $conditions abc123 {command}]
+    if {![regsub -line $pattern $text $replacement text]} {
+        error "leaf_read_case: no line matches '$pattern'"
+    }
+    set path [file join $root build tests leaf_read.rst]
+    file mkdir [file dirname $path]
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+    leaf_read $path $corner
+}
+
+# A missing row, a garbled or blank figure and a missing column fail, and
+# without the row of tt the other row still reads
+check  leaf_read_other_row {
+    dict get [leaf_read_case {^tt .*1\.5000.*\n} {} ss_hot_bcs] edge_share
+} 2.5
+fails  leaf_read_no_row {
+    leaf_read_case {^tt .*1\.5000.*\n} {} tt
+} {NONE} {*no row for tt*}
+fails  leaf_read_garbled {
+    leaf_read_case {1\.5000} 1.5x00 ss_hot_bcs
+} {NONE} {*Edge share at tt*is '1.5x00', not a number*}
+fails  leaf_read_blank {
+    leaf_read_case {1\.5000} {      } tt
+} {NONE} {*Edge share at tt*is '', not a number*}
+fails  leaf_read_no_column {
+    leaf_read_case {Cx \(fF\)} {Cy (fF)} tt
+} {NONE} {*no leaf table with columns*Cx (fF)*}
+
 # ------------------------------------------------------------------------------
 # Committed figures at tt against hand values and a second simulation
 # ------------------------------------------------------------------------------

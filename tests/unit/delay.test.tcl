@@ -34,6 +34,28 @@ fails  delay_parse_missing {
 fails  delay_parse_no_corner {delay_parse ss_hot 100 $delay_line_tt $delay_figures} {NONE} {*no run at ss_hot, 100 uA*}
 fails  delay_parse_empty  {delay_parse tt 100 "" $delay_figures} {NONE} {*no run at tt, 100 uA*}
 
+# nan, inf and hex figures are unreadable
+foreach {delay_name delay_value} {nan nan inf inf hex 0x10} {
+    fails  delay_parse_$delay_name [list delay_parse tt 100 \
+        [string map [list gain=1.5274 gain=$delay_value] $delay_line_tt] $delay_figures] \
+        {NONE} "*unreadable figure 'gain=$delay_value' at tt, 100 uA*"
+}
+# 0x64 is 100 to expr, but not a current that signoff sim prints
+fails  delay_parse_hex_current {
+    delay_parse tt 100 [string map {itail_ua=100.0: itail_ua=0x64:} $delay_line_tt] $delay_figures
+} {NONE} {*no run at tt, 100 uA*}
+
+# Settings and figures of a run, and nan, inf and hex in either
+check  char_runs_good {
+    char_runs tones_core "tones_core tt fo_mhz=400.0 gap=1e-11: q=58, il_db=-2.2\ndelay tt: gain=1"
+} {{{corner tt fo_mhz 400.0 gap 1e-11} {q 58 il_db -2.2}}}
+foreach {delay_name delay_value} {nan nan inf inf hex 0x10} {
+    fails  char_runs_figure_$delay_name [list char_runs tones_core "tones_core tt fo_mhz=400.0: q=$delay_value"] \
+        {NONE} "*unreadable figure 'q=$delay_value'*"
+    fails  char_runs_setting_$delay_name [list char_runs tones_core "tones_core tt fo_mhz=$delay_value: q=58"] \
+        {NONE} "*unreadable setting 'fo_mhz=$delay_value'*"
+}
+
 # ------------------------------------------------------------------------------
 # Committed report
 # ------------------------------------------------------------------------------
@@ -46,6 +68,61 @@ check  delay_read_rows {
         && [string is double -strict [dict get $rows 100 gain]]}
 } 1
 fails  delay_read_missing {delay_read $delay_report_file sf} {NONE} {*no table for sf*}
+
+# Table of corner tt with the given rows, read back
+proc delay_read_case {rows} {
+    global root
+    set rule "==========  =====  =======  ==========  ========="
+    set lines [list "2.1 Corner tt" ------------- "" $rule \
+        "Itail (uA)  Gain   f (MHz)  Delay (ps)  Swing (V)" $rule {*}$rows $rule]
+    set path [file join $root build tests delay_read.rst]
+    file mkdir [file dirname $path]
+    set handle [open $path w]
+    puts $handle [join $lines \n]
+    close $handle
+    delay_read $path tt
+}
+
+set delay_row_good "100         1.693  149.4    418.3       0.279"
+
+# Rows of five figures, a stopped ring with none for its frequency and delay
+check  delay_read_case_good {
+    dict get [delay_read_case [list "80          1.668  126.4    494.4       0.263" $delay_row_good]] 100
+} {gain 1.693 f_ring_mhz 149.4 delay_ps 418.3 swing_v 0.279}
+check  delay_read_stopped {
+    dict get [delay_read_case [list "60          1.631  none     none        0.247"]] 60
+} {gain 1.631 f_ring_mhz none delay_ps none swing_v 0.247}
+
+# Short, long and garbled rows, a lone none, and nan, inf and hex figures
+fails  delay_read_short {
+    delay_read_case [list "100         1.693  149.4    418.3"]
+} {NONE} {*unreadable row '100 * 418.3'*}
+fails  delay_read_long {
+    delay_read_case [list "$delay_row_good  0.1"]
+} {NONE} {*unreadable row*}
+fails  delay_read_garbled {
+    delay_read_case [list [string map {149.4 14x.4} $delay_row_good]]
+} {NONE} {*unreadable figure '14x.4'*}
+fails  delay_read_one_none {
+    delay_read_case [list [string map {149.4 none} $delay_row_good]]
+} {NONE} {*unreadable figure 'none'*}
+foreach {delay_name delay_value} {nan nan inf inf hex 0x10} {
+    fails  delay_read_$delay_name \
+        [list delay_read_case [list [string map [list 1.693 $delay_value] $delay_row_good]]] \
+        {NONE} "*unreadable figure '$delay_value'*"
+}
+
+# Every figure but the gain must be above 0, and 0 itself is not.
+foreach {delay_name delay_old delay_new} {
+    current 100 0  frequency 149.4 0  delay 418.3 -418.3  swing 0.279 0.0
+} {
+    fails  delay_read_zero_$delay_name \
+        [list delay_read_case [list [string map [list $delay_old $delay_new] $delay_row_good]]] \
+        {NONE} "*figure $delay_new in row*is not positive*"
+}
+check  delay_read_least_positive {
+    dict get [delay_read_case [list "1e-3  -0.5  1e-3  1e-3  1e-3"]] 1e-3
+} {gain -0.5 f_ring_mhz 1e-3 delay_ps 1e-3 swing_v 1e-3}
 
 # ------------------------------------------------------------------------------
 # Operating range from the ring frequencies
@@ -163,11 +240,11 @@ check  delay_ring_second_measure {
 # Report from made-up figures
 # ------------------------------------------------------------------------------
 
-proc delay_report_case {gains} {
+proc delay_report_case {gains {frequencies {140 160 320}}} {
     global delay_figures
     set results {}
     foreach corner {tt ss_hot} scale {1.0 0.8} {
-        foreach current {80 100 300} f {140 160 320} gain $gains {
+        foreach current {80 100 300} f $frequencies gain $gains {
             foreach figure $delay_figures {
                 dict set results $corner $current $figure 0.5
             }
@@ -192,6 +269,41 @@ check  delay_report_short {
 check  delay_report_third {
     string match {*tt * 80 *1.600*100, 300*} [delay_report_case {1.6 2.7 3.0}]
 } 1
+
+# Gain at the least current exactly 1.5 is short, and 1.501 meets.
+check  delay_report_least_above {
+    string match {*The gain at 80 uA meets the minimum of 1.5 at every corner*} \
+        [delay_report_case {1.501 1.7 2.0}]
+} 1
+
+# Gain exactly at the third-mode limit is not listed, and 0.001 above it is.
+check  delay_high_gain_at {
+    delay_high_gain {80 {gain 1.6} 100 {gain 2.6} 300 {gain 2.601}} 2.6
+} 300
+check  delay_high_gain_order {
+    delay_high_gain {80 {gain 2.601} 100 {gain 2.6} 300 {gain 1.6}} 2.6
+} 80
+check  delay_high_gain_none {
+    delay_high_gain {80 {gain 2.6}} 2.6
+} {none in the swept range}
+check  delay_report_third_at {
+    string match "*\ntt      80          1.600  300\n*" [delay_report_case {1.6 2.6 2.601}]
+} 1
+
+# A ring at 0 MHz has stopped and reads back as none, and one at 0.125 MHz runs.
+check  delay_report_stopped {
+    set path [file join $root build tests delay_stopped.rst]
+    file mkdir [file dirname $path]
+    set handle [open $path w]
+    puts -nonewline $handle [delay_report_case {1.6 1.7 2.0} {0 150 320}]
+    close $handle
+    dict get [delay_read $path ss_hot] 80
+} {gain 1.600 f_ring_mhz none delay_ps none swing_v 0.500}
+check  delay_report_barely_running {
+    set text [delay_report_case {1.6 1.7 2.0} {0.125 150 320}]
+    list [string match {*A ring that does not oscillate*} $text] \
+        [string match "*\n80          1.600  0.1      0.5         0.500\n*" $text]
+} {0 1}
 
 # ------------------------------------------------------------------------------
 # Options and the netlist that signoff sim ran

@@ -59,7 +59,15 @@ check  core_spread_least_first {
 check  core_spread_inside {
     close_to [lindex [core_spread {13.7 13.7 13.8 13.7 13.6 13.7 13.7 13.7}] 1] [expr {0.2 / 13.7 * 100}]
 } 1
+# 9.8 and 13.7 sort by value, not as text, in both orders
+check  core_spread_digits {
+    lassign [core_spread {9.8 13.7 13.1}] mean spread
+    lassign [core_spread {13.7 13.1 9.8}] - reversed
+    list [close_to $mean 12.2] [close_to $spread [expr {3.9 / 12.2 * 100}]] [close_to $reversed $spread]
+} {1 1 1}
 fails  core_spread_garbled {core_spread {13.7 13.7 1e3.7 13.7}} {NONE} {*unreadable path capacitance '1e3.7'*}
+fails  core_spread_zero    {core_spread {13.7 0 13.7}} {NONE} {*unreadable path capacitance '0'*}
+fails  core_spread_negative {core_spread {13.7 -1.0 13.7}} {NONE} {*unreadable path capacitance '-1.0'*}
 fails  core_spread_empty   {core_spread {}} {NONE} {*no path capacitance*}
 
 check  core_check_paths_good {
@@ -72,6 +80,26 @@ check  core_check_mean_edge {
 fails  core_check_mean_past {
     core_check_paths tt [core_paths_case {13.6 13.7 13.7 13.7 13.7 13.7 13.7 13.8} 13.70151 1.4599]
 } {NONE} {*c_mean_pf=13.70151 at tt*}
+
+# Paths of 1250 pF make 1e-4 of the mean exact as a double (0.125 pF). A
+# mean exactly that far off either way passes, and 1.008e-4 off fails.
+set core_even_paths {1249 1250 1250 1250 1250 1250 1250 1251}
+check  core_check_mean_at {
+    list [core_check_paths tt [core_paths_case $core_even_paths 1250.125 0.16]] \
+        [core_check_paths tt [core_paths_case $core_even_paths 1249.875 0.16]]
+} {{} {}}
+fails  core_check_mean_just_past {
+    core_check_paths tt [core_paths_case $core_even_paths 1250.126 0.16]
+} {NONE} {*c_mean_pf=1250.126 at tt*}
+
+# Equal paths have a spread of exactly 0, so 0.01 printed is at the tolerance.
+check  core_check_spread_at {
+    core_check_paths tt [core_paths_case [lrepeat 8 13.7] 13.7 0.01]
+} {}
+fails  core_check_spread_just_past {
+    core_check_paths tt [core_paths_case [lrepeat 8 13.7] 13.7 0.0101]
+} {NONE} {*c_spread_pct=0.0101 at tt*}
+
 check  core_check_spread_edge {
     core_check_paths tt [core_paths_case {13.6 13.7 13.7 13.7 13.7 13.7 13.7 13.8} 13.7 1.4695]
 } {}
@@ -272,7 +300,7 @@ fails  core_gap_parse_no_gap {
 } {NONE} {*not ss_hot_bcs at 500 MHz with a gap*}
 fails  core_gap_parse_garbled {
     core_gap_parse "tones_core ss_hot_bcs fo_mhz=500.0 gap=1e-1x: rej_db=17.1" ss_hot_bcs 500 {10} {rej_db}
-} {NONE} {*gap of a tones run is '1e-1x', not a number*}
+} {NONE} {*unreadable setting 'gap=1e-1x'*}
 check  core_report_tones_miss {
     string match "*miss their rows: insertion_loss_500 at ss_hot (4.001).*" [core_report_case 39.0 0.1 4.001]
 } 1
