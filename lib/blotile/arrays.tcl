@@ -10,9 +10,9 @@ namespace eval blotile {
 # Routes
 # ------------------------------------------------------------------------------
 
-# Manhattan wire of width nm through points {{x y} ...}. Each segment runs
-# half a width past its end points, so bends close. The centre-line length
-# goes into the route table under net and layer. Returns the boxes.
+# Manhattan wire on the route table
+# Segments run half a width past their ends to close the bends, and the
+# table takes the centre-line length.
 proc blotile::wire {net layer width points} {
     variable routes
     require wire {$width % (2 * [step]) == 0} "width of [um $width] um is not an even number of grid steps" grid
@@ -36,8 +36,7 @@ proc blotile::wire {net layer width points} {
     return $boxes
 }
 
-# Via stack from Metal first to Metal last on box, counted in the route
-# table of net
+# Via stack on the route table
 proc blotile::wire_stack {net box first last} {
     variable routes
     via_stack $box $first $last
@@ -45,8 +44,7 @@ proc blotile::wire_stack {net box first last} {
     return $box
 }
 
-# Route table as a dict of net to a dict of layer (or via stack) to length
-# in nm (or count)
+# Route lengths (nm) and via counts by net and layer
 proc blotile::route_table {} {
     variable routes
     set table [dict create]
@@ -57,10 +55,9 @@ proc blotile::route_table {} {
     return $table
 }
 
-# Checks that the groups of nets carry equal wiring. groups is a dict of
-# name to nets, whose lengths add up; every layer must agree within
-# tolerance nm and every via stack count exactly. A layer that one group
-# has and another lacks is an error. Returns the summed table.
+# Equal wiring of groups of nets
+# A layer that one group has and another lacks is an error, not a length
+# of zero. Via stacks must match in count exactly.
 proc blotile::route_match {table groups {tolerance 100}} {
     if {[dict size $groups] < 2} {
         error "blotile: route_match: needs two groups or more" {} {BLOTILE PARAM}
@@ -109,9 +106,7 @@ proc blotile::route_match {table groups {tolerance 100}} {
 # Rows of units
 # ------------------------------------------------------------------------------
 
-# Draws count copies of a cell procedure (script, run in the caller) in a row
-# along x, gap nm apart, and fills between their tap strips, named key in
-# the port dicts, so the taps form one row. Returns the moved port dicts.
+# Row of units with their tap strips joined
 proc blotile::unit_row {count gap key script} {
     set start [mark]
     set units {}
@@ -128,7 +123,7 @@ proc blotile::unit_row {count gap key script} {
     foreach left [lrange $units 0 end-1] right [lrange $units 1 end] {
         lassign [lindex [dict get $left $key] 1] - y1 x1 y2
         set x2 [lindex [dict get $right $key] 1 0]
-        rect ptap $x1 [expr {$y1 - [rn Cnt.c]}] $x2 [expr {$y2 + [rn Cnt.c]}]
+        rect ptap $x1 [expr {$y1 - [rule_nm Cnt.c]}] $x2 [expr {$y2 + [rule_nm Cnt.c]}]
         rect metal1 $x1 $y1 $x2 $y2
     }
     return $units
@@ -138,9 +133,9 @@ proc blotile::unit_row {count gap key script} {
 # Common centroid and dummy ring checks
 # ------------------------------------------------------------------------------
 
-# Area centroid (nm) of each net over the shapes of layer, a shape taking
-# the net of the label that lies inside it. Shapes with no label, or with a
-# label not in nets, are left out; a shape with two nets is an error.
+# Area centroid of each net
+# A shape takes the net of the label inside it. Shapes without a listed net
+# are left out, and a shape with two nets is an error.
 proc blotile::centroids {shapes labels nets} {
     set sums [dict create]
     foreach shape $shapes {
@@ -176,8 +171,7 @@ proc blotile::centroids {shapes labels nets} {
     return $result
 }
 
-# Checks that every net has its centroid within tolerance nm of the first
-# net's. Returns the centroids.
+# Centroids within tolerance (nm) of the first net's
 proc blotile::common_centroid {shapes labels nets {tolerance 5}} {
     set points [centroids $shapes $labels $nets]
     lassign [dict get $points [lindex $nets 0]] x0 y0
@@ -192,7 +186,7 @@ proc blotile::common_centroid {shapes labels nets {tolerance 5}} {
     return $points
 }
 
-# 1 when the strips, each grown by half of gap (nm), close a ring around box
+# Strips grown by half a gap close a ring around box
 proc blotile::ring_closed {strips box gap} {
     set grow [snap_up [expr {($gap + 1) / 2}]]
     set grown {}
@@ -206,27 +200,26 @@ proc blotile::ring_closed {strips box gap} {
 # Dummy MIM ring
 # ------------------------------------------------------------------------------
 
-# Four dummy MIM strips of width around box (nm), space outside it. The side
-# strips run over the corners and the top and bottom strips span box, so the
-# corner gaps equal space. Each strip's top plate is tied to its Metal5 by a
-# TopVia1 row on a ledge outside, and one Metal5 frame joins the bottom
-# plates. Returns a dict of the strips, the frame and the outer box.
+# Dummy MIM ring around box
+# The side strips run over the corners, so the corner gaps equal the space.
+# Each top plate is tied to Metal5 by a TopVia1 row on a ledge outside, and
+# one Metal5 frame joins the bottom plates.
 proc blotile::mim_ring {box args} {
     set p [params mim_ring {space 2.0 width 4.0} $args]
     set space [nm [dict get $p space]]
     set width [nm [dict get $p width]]
     ring_box mim_ring $box
-    require mim_ring {$space >= max([rn MIM.b], [rn TM1.b])} \
+    require mim_ring {$space >= max([rule_nm MIM.b], [rule_nm TM1.b])} \
         "space of [um $space] um under TM1.b, the space of the top plates" TM1.b
-    require mim_ring {$width >= max([rn MIM.a], [rn TM1.a])} "width of [um $width] um under TM1.a" TM1.a
+    require mim_ring {$width >= max([rule_nm MIM.a], [rule_nm TM1.a])} "width of [um $width] um under TM1.a" TM1.a
     lassign $box x1 y1 x2 y2
     set least [expr {min($x2 - $x1, $y2 - $y1)}]
-    require mim_ring {$least >= [rn MIM.a] + 2 * ([rn TV1.d] - [rn MIM.d])} \
+    require mim_ring {$least >= [rule_nm MIM.a] + 2 * ([rule_nm TV1.d] - [rule_nm MIM.d])} \
         "box of [um [expr {$x2 - $x1}]] x [um [expr {$y2 - $y1}]] um is too small for the ring's strips" MIM.d
 
     variable cuts
-    set m5    [rn MIM.c]
-    set inset [expr {[rn TV1.d] - [lindex [dict get $cuts via5] 0]}]
+    set m5    [rule_nm MIM.c]
+    set inset [expr {[rule_nm TV1.d] - [lindex [dict get $cuts via5] 0]}]
     set ledge [snap_up [expr {$m5 + [cut_span via5 1] + $inset}]]
     lassign [grown $box $space] ix1 iy1 ix2 iy2
     lassign [grown $box [expr {$space + $width}]] ox1 oy1 ox2 oy2
@@ -274,16 +267,18 @@ proc blotile::mim_ring {box args} {
 # cap_array
 # ------------------------------------------------------------------------------
 
-# Unit (column row) of each half of path k in the 4 x 4 core. The halves sit
-# point-symmetrically about the centre, so all paths share one centroid.
+# Units of the two halves of path k
+# The halves sit point-symmetrically about the centre, so all paths share
+# one centroid.
 proc blotile::cap_halves {k} {
     set column [expr {$k / 4}]
     set row    [expr {$k % 4}]
     return [list [list $column $row] [list [expr {3 - $column}] [expr {3 - $row}]]]
 }
 
-# Channel (1 or 3) and track slot of a unit. A column's units take the
-# slots nearest it from the bottom row up, so no stub crosses a track.
+# Channel and track slot of a unit
+# A column's units take the slots nearest it from the bottom row up, so no
+# stub crosses a track.
 proc blotile::cap_slot {column row} {
     switch $column {
         0 {return [list 1 $row]}
@@ -294,24 +289,21 @@ proc blotile::cap_slot {column row} {
     error "blotile: cap_slot: column $column is not 0 to 3" {} {BLOTILE PARAM}
 }
 
-# Sixteen cap_cmim halves of w x l in a 4 x 4 core inside a dummy ring.
-# Channels between columns 0 and 1 and between 2 and 3 each carry eight
-# TopMetal1 tracks, one per half, down to a Metal4 dive under the ring.
+# Path capacitors in a 4 x 4 core and a dummy ring
 # Both halves of path k end as Metal4 pins C<k> on the bottom edge.
-# Returns a dict of the ports, the halves' MIM boxes, the ring and the core.
 proc blotile::cap_array {args} {
     set p [params cap_array {w 47.6 l 60.0 gap 2.0 track 3.0 strip 4.0} $args]
     set w     [nm [dict get $p w]]
     set l     [nm [dict get $p l]]
     set gap   [nm [dict get $p gap]]
     set track [nm [dict get $p track]]
-    set m5    [rn MIM.c]
-    set space [rn TM1.b]
-    require cap_array {$gap >= max([rn MIM.b], [rn TM1.b])} \
+    set m5    [rule_nm MIM.c]
+    set space [rule_nm TM1.b]
+    require cap_array {$gap >= max([rule_nm MIM.b], [rule_nm TM1.b])} \
         "gap of [um $gap] um under TM1.b, the space of the top plates" TM1.b
-    require cap_array {$gap - 2 * $m5 >= [rn Mn.f]} \
+    require cap_array {$gap - 2 * $m5 >= [rule_nm Mn.f]} \
         "gap of [um $gap] um leaves the bottom plates under Mn.f apart" Mn.f
-    require cap_array {$track >= [rn TM1.a]} "track of [um $track] um under TM1.a" TM1.a
+    require cap_array {$track >= [rule_nm TM1.a]} "track of [um $track] um under TM1.a" TM1.a
 
     # Columns and channels
     set pitch   [expr {$track + $space}]
@@ -374,21 +366,15 @@ proc blotile::cap_array {args} {
 # switch_bank
 # ------------------------------------------------------------------------------
 
-# count sw_nmos switches in a row, in one p-well isolated by nBuLay and an
-# NWell ring. Each switch takes its source strap up a stack to one
-# TopMetal1 strap (X) and its drain up to a Metal4 pin S<k> on the top edge.
-# Gates leave on Metal2 down through the ring to pins G<k> on the bottom
-# edge, in order from the left. The switch taps join into one p+ row, which
-# leaves on Metal2 to the right as VSS. Returns the port dict, with the
-# S<k> pins in a list under S.
+# Switch row in an isolated p-well
 proc blotile::switch_bank {args} {
     set p [params switch_bank {w 30.0 l 0.13 nf 5 count 8 gap 0.6 pin 3.0 strap 3.0} $args]
     set count [dict get $p count]
     set gap   [nm [dict get $p gap]]
     set pin   [nm [dict get $p pin]]
     set strap [nm [dict get $p strap]]
-    require switch_bank {$strap >= [rn TM1.a]} "X strap of [um $strap] um under TM1.a" TM1.a
-    require switch_bank {$gap >= [rn M1.b]} "gap of [um $gap] um under M1.b" M1.b
+    require switch_bank {$strap >= [rule_nm TM1.a]} "X strap of [um $strap] um under TM1.a" TM1.a
+    require switch_bank {$gap >= [rule_nm M1.b]} "gap of [um $gap] um under M1.b" M1.b
 
     # Switches on one tap row
     set start [mark]
@@ -399,7 +385,7 @@ proc blotile::switch_bank {args} {
     # X strap over the source straps, S pins over the drain straps
     variable cuts
     set half  [expr {$pin / 2}]
-    set inset [expr {[rn TV1.d] - [lindex [dict get $cuts via5] 0]}]
+    set inset [expr {[rule_nm TV1.d] - [lindex [dict get $cuts via5] 0]}]
     lassign [lindex [dict get [lindex $switches 0] S] 1] - sy1 - sy2
     set mid [snap_down [expr {($sy1 + $sy2) / 2}]]
     set ty1 [expr {max($sy1, $mid - $strap / 2 + $inset)}]
@@ -419,7 +405,7 @@ proc blotile::switch_bank {args} {
 
     # Ring on nBuLay
     set inner [bbox_since $start]
-    set ring [nwell_ring $inner -fill nbl -space [um [rn nmosi.b]]]
+    set ring [nwell_ring $inner -fill nbl -space [um [rule_nm nmosi.b]]]
     lassign [dict get $ring outer] ox1 oy1 ox2 oy2
     set top    [expr {$oy2 + $half}]
     set bottom [expr {$oy1 - $half}]
@@ -438,14 +424,14 @@ proc blotile::switch_bank {args} {
 
     # Gates down from the foot of the left rail of each switch
     set k 0
-    set height [expr {[rn V1.a] + 2 * [rn V1.c1]}]
+    set height [expr {[rule_nm V1.a] + 2 * [rule_nm V1.c1]}]
     foreach switch $switches {
         lassign [lindex [dict get $switch GL] 1] rx1 ry1 rx2
         set strap_y1 [lindex [dict get $switch S] 1 1]
         set tap_y2 [lindex [dict get $switch B] 1 3]
-        set foot_y2 [expr {min($ry1 + $height, $strap_y1 - [rn M2.b])}]
+        set foot_y2 [expr {min($ry1 + $height, $strap_y1 - [rule_nm M2.b])}]
         set foot [list $rx1 [expr {$foot_y2 - $height}] $rx2 $foot_y2]
-        require switch_bank {[lindex $foot 1] - $tap_y2 >= [rn M1.b]} \
+        require switch_bank {[lindex $foot 1] - $tap_y2 >= [rule_nm M1.b]} \
             "no room for the gate via between the source strap and the tap" M1.b
         if {[lindex $foot 1] < $ry1} {
             rect metal1 $rx1 [lindex $foot 1] $rx2 $ry1
@@ -471,13 +457,12 @@ proc blotile::switch_bank {args} {
 # res_array
 # ------------------------------------------------------------------------------
 
-# count rppd_unit in series along x between two dummy units, whose heads are
-# tied to the substrate row. Returns the port dict (VIN, X, VSS).
+# Series rppd units between grounded dummies
 proc blotile::res_array {args} {
     set p [params res_array {w 4.0 l 5.905 count 2 gap 1.0} $args]
     set count [dict get $p count]
     set gap   [nm [dict get $p gap]]
-    require res_array {$gap >= [rn Gat.b] + 2 * [rn EXTB.c]} \
+    require res_array {$gap >= [rule_nm Gat.b] + 2 * [rule_nm EXTB.c]} \
         "gap of [um $gap] um under Gat.b with EXTB.c on both sides" EXTB.c
 
     set units [unit_row [expr {$count + 2}] $gap SUB {
@@ -509,17 +494,15 @@ proc blotile::res_array {args} {
 # filter_core
 # ------------------------------------------------------------------------------
 
-# cap_array on top, eight TopMetal1 collectors and a VSS line under it,
-# switch_bank below on the array's axis and res_array to its right. Each path's two Metal4
-# pins run down past every collector and rise through their own; each
-# switch pin rises past every collector and drops through its own. All
-# collectors span every pin, so the eight paths carry the same wiring on
-# every layer. Returns the port dict.
+# Filter core, routed
+# Every path pin and switch pin runs past all eight TopMetal1 collectors and
+# steps onto its own, and every collector spans all pins. The eight paths
+# then carry the same wiring on every layer.
 proc blotile::filter_core {args} {
     set p [params filter_core {track 3.0} $args]
     set track [nm [dict get $p track]]
     set half  [expr {$track / 2}]
-    set space [rn TM1.b]
+    set space [rule_nm TM1.b]
     set pitch [expr {$track + $space}]
 
     set array [cap_array -track [um $track]]
@@ -583,14 +566,14 @@ proc blotile::filter_core {args} {
     # X strap to the resistor
     lassign [lindex [dict get $res X] 1] hx1 hy1 hx2 hy2
     set hx [snap_down [expr {($hx1 + $hx2) / 2}]]
-    set pad [expr {[rn TM1.a] / 2}]
+    set pad [expr {[rule_nm TM1.a] / 2}]
     via_stack [list [expr {$hx - $pad}] [expr {$ym - $pad}] [expr {$hx + $pad}] [expr {$ym + $pad}]] 1 6
     wire X metal6 $track [list [list [expr {$sx2 - $half}] $ym] [list $hx $ym]]
 
     # VSS: bank tap row, resistor row and the array's bottom-plate frame
     lassign [lindex [dict get $bank VSS] 1] vx1 vy1 vx2 vy2
     lassign [lindex [dict get $res VSS] 1] tx1 ty1 tx2 ty2
-    set line [expr {[rn M2.e] * 2}]
+    set line [expr {[rule_nm M2.e] * 2}]
     set drop [expr {[lindex $reach 1] + $half + 2 * $space + $half}]
     set riser [expr {$ty1 - $space - $half}]
     wire VSS metal2 $line [list [list [expr {$vx2 - $line / 2}] [expr {$vy1 + $line / 2}]] \
@@ -605,7 +588,7 @@ proc blotile::filter_core {args} {
 
     # VSS line under the lowest collector, so that it has a neighbour like the others
     variable cuts
-    set inset [expr {[rn TV1.d] - [lindex [dict get $cuts via5] 0]}]
+    set inset [expr {[rule_nm TV1.d] - [lindex [dict get $cuts via5] 0]}]
     wire VSS metal6 $track [list [list [lindex $reach 0] $guard] [list $drop $guard]]
     cut_fit via5 [expr {$drop - $half + $inset}] [expr {$guard - $half + $inset}] \
         [expr {$drop + $half - $inset}] [expr {$guard + $half - $inset}]

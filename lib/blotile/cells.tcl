@@ -23,11 +23,11 @@ proc blotile::sw_nmos {args} {
     lassign [dict get $f m1_y] my1 my2
 
     # gate bars, joined by Metal1 rails at the sides
-    set cont [rn Cnt.a]
-    set encl [rn Cnt.d]
+    set cont [rule_nm Cnt.a]
+    set encl [rule_nm Cnt.d]
     set rail  300
-    set left  [expr {[lindex $columns 0 0] - [rn M1.e] - $rail}]
-    set right [expr {[lindex $columns end 1] + [rn M1.e] + $rail}]
+    set left  [expr {[lindex $columns 0 0] - [rule_nm M1.e] - $rail}]
+    set right [expr {[lindex $columns end 1] + [rule_nm M1.e] + $rail}]
     set bars {}
     foreach side {top bottom} {
         lassign [gate_bar $f $side] - y1 - y2
@@ -38,12 +38,12 @@ proc blotile::sw_nmos {args} {
     rect metal1 [expr {$right - $rail}] [lindex $bottom 1] $right [lindex $top 3]
 
     # drain and source straps, each holding a Via1 with its Metal1 end cap
-    set half  [expr {[rn M2.e] / 2}]
+    set half  [expr {[rule_nm M2.e] / 2}]
     set mid   [snap_down [expr {($my1 + $my2) / 2}]]
-    require sw_nmos {$mid - $half - $my1 >= [rn V1.a] + [rn V1.c1] + [rn M2.c]} \
+    require sw_nmos {$mid - $half - $my1 >= [rule_nm V1.a] + [rule_nm V1.c1] + [rule_nm M2.c]} \
         "finger W of [um $wf] um leaves no room for a Via1 in each strap" V1.c1
-    set sx1   [expr {[lindex $columns 0 0] - [rn M2.c1]}]
-    set sx2   [expr {[lindex $columns end 1] + [rn M2.c1]}]
+    set sx1   [expr {[lindex $columns 0 0] - [rule_nm M2.c1]}]
+    set sx2   [expr {[lindex $columns end 1] + [rule_nm M2.c1]}]
     set lower [rect metal2 $sx1 $my1 $sx2 [expr {$mid - $half}]]
     set upper [rect metal2 $sx1 [expr {$mid + $half}] $sx2 $my2]
     set k 0
@@ -55,9 +55,9 @@ proc blotile::sw_nmos {args} {
     }
 
     # body tap
-    set ty2 [expr {[lindex $bottom 1] - [rn M1.b] - [rn Cnt.c]}]
-    set ty2 [expr {min($ty2, [lindex $bottom 1] - $encl - [rn Gat.d])}]
-    set ty1 [expr {$ty2 - $cont - 2 * [rn Cnt.c]}]
+    set ty2 [expr {[lindex $bottom 1] - [rule_nm M1.b] - [rule_nm Cnt.c]}]
+    set ty2 [expr {min($ty2, [lindex $bottom 1] - $encl - [rule_nm Gat.d])}]
+    set ty1 [expr {$ty2 - $cont - 2 * [rule_nm Cnt.c]}]
     set tap [ptap_strip $left $ty1 $right $ty2]
 
     return [dict create D [list metal2 $upper] S [list metal2 $lower] \
@@ -72,18 +72,18 @@ proc blotile::sw_nmos {args} {
 # bottom plate, TopVia1 contact and TopMetal1 top plate over the whole MIM.
 # Returns the MIM box.
 proc blotile::cmim_plate {w l} {
-    require cmim_plate {min($w, $l) >= [rn MIM.a]} "side of [um [expr {min($w, $l)}]] um under MIM.a" MIM.a
+    require cmim_plate {min($w, $l) >= [rule_nm MIM.a]} "side of [um [expr {min($w, $l)}]] um under MIM.a" MIM.a
     set area [expr {($w / 1000.0) * ($l / 1000.0)}]
     require cmim_plate {$area >= [rule MIM.f]} "area of $area um2 under MIM.f" MIM.f
     require cmim_plate {$area <= [rule MIM.g]} "area of $area um2 over MIM.g" MIM.g
 
-    set m5 [rn MIM.c]
+    set m5 [rule_nm MIM.c]
     set mim [rect mimcap 0 0 $w $l]
     rect metal5 -$m5 -$m5 [expr {$w + $m5}] [expr {$l + $m5}]
 
     # TopVia1 cuts keep TV1.d inside the TopMetal1 plate, which is the MIM itself.
-    set inset [expr {[rn TV1.d] - [rn MIM.d]}]
-    require cmim_plate {$w - 2 * $inset >= [rn MIM.a] && $l - 2 * $inset >= [rn MIM.a]} \
+    set inset [expr {[rule_nm TV1.d] - [rule_nm MIM.d]}]
+    require cmim_plate {$w - 2 * $inset >= [rule_nm MIM.a] && $l - 2 * $inset >= [rule_nm MIM.a]} \
         "no room for the top-plate contact" MIM.d
     rect mimcc $inset $inset [expr {$w - $inset}] [expr {$l - $inset}]
     rect metal6 0 0 $w $l
@@ -97,14 +97,14 @@ proc blotile::cmim_unit {args} {
     set w     [nm [dict get $p w]]
     set l     [nm [dict get $p l]]
     set strap [nm [dict get $p strap]]
-    require cmim_unit {$strap >= [rn TM1.a]} "strap of [um $strap] um under TM1.a" TM1.a
+    require cmim_unit {$strap >= [rule_nm TM1.a]} "strap of [um $strap] um under TM1.a" TM1.a
     cmim_plate $w $l
 
-    set m5 [rn MIM.c]
+    set m5 [rule_nm MIM.c]
     set y1 [snap_down [expr {($l - $strap) / 2}]]
     set y2 [expr {$y1 + $strap}]
-    set top    [rect metal6 $w $y1 [expr {$w + $m5 + 4 * [rn MIM.e]}] $y2]
-    set bottom [rect metal5 [expr {-$m5 - 4 * [rn MIM.e]}] $y1 -$m5 $y2]
+    set top    [rect metal6 $w $y1 [expr {$w + $m5 + 4 * [rule_nm MIM.e]}] $y2]
+    set bottom [rect metal5 [expr {-$m5 - 4 * [rule_nm MIM.e]}] $y1 -$m5 $y2]
     return [dict create TOP [list metal6 $top] BOT [list metal5 $bottom]]
 }
 
@@ -119,16 +119,16 @@ proc blotile::rppd_unit {args} {
     set w   [nm [dict get $p w]]
     set l   [nm [dict get $p l]]
     set gap [nm [dict get $p tap_gap]]
-    require rppd_unit {$w >= [rn Rppd.a]} "width of [um $w] um under Rppd.a" Rppd.a
-    require rppd_unit {$l >= [rn Rppd.e]} "length of [um $l] um under Rppd.e" Rppd.e
-    require rppd_unit {$gap >= [rn Rppd.b] + [rn EXTB.c] + [rn pSD.c1]} \
+    require rppd_unit {$w >= [rule_nm Rppd.a]} "width of [um $w] um under Rppd.a" Rppd.a
+    require rppd_unit {$l >= [rule_nm Rppd.e]} "length of [um $l] um under Rppd.e" Rppd.e
+    require rppd_unit {$gap >= [rule_nm Rppd.b] + [rule_nm EXTB.c] + [rule_nm pSD.c1]} \
         "tap gap of [um $gap] um under Rppd.b + EXTB.c + pSD.c1" EXTB.c
 
     # Magic draws the SalBlock flush with the body along the current, and the
     # contacts must sit exactly Rppd.c beyond its edge.
-    set head [rn Rppd.c]
-    set cont [rn Cnt.a]
-    set encl [rn Cnt.d]
+    set head [rule_nm Rppd.c]
+    set cont [rule_nm Cnt.a]
+    set encl [rule_nm Cnt.d]
     set px1 [expr {-$head - $cont - $encl}]
     set px2 [expr {$l + $head + $cont + $encl}]
     set body [rect poly $px1 0 $px2 $w]
@@ -141,12 +141,12 @@ proc blotile::rppd_unit {args} {
         lassign [cut_plan pc $cx [expr {$encl}] [expr {$cx + $cont}] [expr {$w - $encl}]] - rows region
         rect pc {*}$region
         lassign $region x1 y1 x2 y2
-        set pad [list $x1 [expr {$y1 - [rn M1.c1]}] $x2 [expr {$y2 + [rn M1.c1]}]]
+        set pad [list $x1 [expr {$y1 - [rule_nm M1.c1]}] $x2 [expr {$y2 + [rule_nm M1.c1]}]]
         lappend ends [rect metal1 {*}[m1_area $pad x $side]]
     }
 
     set ty2 [expr {-$gap}]
-    set ty1 [expr {$ty2 - $cont - 2 * [rn Cnt.c]}]
+    set ty1 [expr {$ty2 - $cont - 2 * [rule_nm Cnt.c]}]
     set tap [ptap_strip $px1 $ty1 $px2 $ty2]
 
     lassign $ends plus minus
@@ -187,17 +187,17 @@ proc blotile::delay_cell {args} {
             "-$name of [um $total] um does not split into $nf fingers on grid" grid
         set finger($name) [um [expr {$total / $nf}]]
     }
-    set lpair [um [rn Gat.a]]
-    set cont  [rn Cnt.a]
-    set tap   [expr {$cont + 2 * [rn Cnt.c]}]
-    set clear [rn M1.b]
+    set lpair [um [rule_nm Gat.a]]
+    set cont  [rule_nm Cnt.a]
+    set tap   [expr {$cont + 2 * [rule_nm Cnt.c]}]
+    set clear [rule_nm M1.b]
 
     # Device widths, for centring on one axis
     set span(pair) [mos_span [expr {2 * $nf}] [nm $lpair]]
     set span(load) [mos_span [expr {2 * $nf}] [nm [dict get $p lload]]]
     set span(tail) [mos_span $nf [nm [dict get $p ltail]]]
     set inner [expr {max($span(pair), $span(load), $span(tail))}]
-    set margin [expr {[rn NW.c] + 400}]
+    set margin [expr {[rule_nm NW.c] + 400}]
     set left  0
     set right [expr {$inner + 2 * $margin}]
     set axis  [snap_down [expr {$right / 2}]]
@@ -224,21 +224,21 @@ proc blotile::delay_cell {args} {
     set inp [rect metal1 $left [lindex $inp 1] [lindex $inp 2] [lindex $inp 3]]
     set inn [rect metal1 [lindex $inn 0] [lindex $inn 1] $right [lindex $inn 3]]
     set mid [snap_down [expr {($py1 + $py2) / 2}]]
-    set half [expr {[rn M2.e] / 2}]
+    set half [expr {[rule_nm M2.e] / 2}]
     set pair_tail [mos_strap $pair even $py1 [expr {$mid - $half}]]
     set pair_outn [mos_strap $pair odd [expr {$mid + $half}] $py2 0 [expr {$nf - 1}]]
     set pair_outp [mos_strap $pair odd [expr {$mid + $half}] $py2 $nf end]
 
     # TAIL joins the tail drains and the pair sources on Metal2 at the left.
-    set bar [expr {[lindex $pair_tail 0] - [rn M2.e] - 400}]
+    set bar [expr {[lindex $pair_tail 0] - [rule_nm M2.e] - 400}]
     set tail_port [rect metal2 $bar [lindex $tail_drain 1] [expr {$bar + 400}] [lindex $pair_tail 3]]
     rect metal2 $bar [lindex $tail_drain 1] [lindex $tail_drain 2] [lindex $tail_drain 3]
     rect metal2 $bar [lindex $pair_tail 1] [lindex $pair_tail 2] [lindex $pair_tail 3]
 
     # Loads in NWell, gates VPG below them
     lassign [dict get $pair diff] - - - pair_top
-    set well [expr {$pair_top + [rn NW.d]}]
-    set y [expr {$well + [rn NW.c] + 600}]
+    set well [expr {$pair_top + [rule_nm NW.d]}]
+    set y [expr {$well + [rule_nm NW.c] + 600}]
     set load [mos_fingers [snap_down [expr {$axis - $span(load) / 2}]] $y \
         -type p -w $finger(wload) -l [dict get $p lload] -nf [expr {2 * $nf}]]
     lassign [dict get $load m1_y] ly1 ly2
@@ -254,8 +254,8 @@ proc blotile::delay_cell {args} {
     set ry1 [expr {$load_top + [tap_gap]}]
     set vdd [ntap_strip $left $ry1 $right [expr {$ry1 + $tap}]]
     mos_tie $load even [lindex $vdd 1]
-    set cell_top [expr {$ry1 + $tap + [rn NW.e]}]
-    rect nwell [expr {$left - [rn NW.e]}] $well [expr {$right + [rn NW.e]}] $cell_top
+    set cell_top [expr {$ry1 + $tap + [rule_nm NW.e]}]
+    rect nwell [expr {$left - [rule_nm NW.e]}] $well [expr {$right + [rule_nm NW.e]}] $cell_top
 
     # Outputs rise on Metal3 from the pair straps to the load straps, each
     # strap stretched on Metal2 to the Metal3 line where they do not overlap.
@@ -281,7 +281,7 @@ proc blotile::delay_cell {args} {
     # Metal5 lines from each output and the top plates joined to VDD
     set w [nm [dict get $p cap]]
     set column_x [expr {$right + 4000}]
-    set pitch [expr {$w + 2 * [rn MIM.c] + [rn MIM.b] + 400}]
+    set pitch [expr {$w + 2 * [rule_nm MIM.c] + [rule_nm MIM.b] + 400}]
     set caps {}
     set ports [dict create]
     foreach name {outn outp} k {0 1} {
@@ -302,8 +302,8 @@ proc blotile::delay_cell {args} {
     }
     # The joining bar keeps TM1.b from the plates, so the straps reach it.
     lassign $caps low high
-    set tx1 [expr {$column_x + $w + [rn TM1.b]}]
-    set tx2 [expr {max($tx1 + [rn TM1.a], [lindex $high 2])}]
+    set tx1 [expr {$column_x + $w + [rule_nm TM1.b]}]
+    set tx2 [expr {max($tx1 + [rule_nm TM1.a], [lindex $high 2])}]
     rect metal6 $tx1 [lindex $low 1] $tx2 [lindex $high 3]
     foreach strap $caps {
         rect metal6 [lindex $strap 2] [lindex $strap 1] $tx2 [lindex $strap 3]

@@ -48,7 +48,7 @@ proc blotile::step {} {
 }
 
 # Rule value in nm, for length rules
-proc blotile::rn {name} {
+proc blotile::rule_nm {name} {
     return [nm [rule $name]]
 }
 
@@ -312,13 +312,13 @@ proc blotile::grown {box d} {
 # both directions. Sizes and spaces are the kit's rules where Magic uses
 # them, and the TopVia1 space over a MIM is Magic's own.
 foreach type {ndc pdc pc ptapc ntapc nsc psc} {
-    dict set blotile::cuts $type [list 0 [blotile::rn Cnt.a] [blotile::rn Cnt.b] 1510 200]
+    dict set blotile::cuts $type [list 0 [blotile::rule_nm Cnt.a] [blotile::rule_nm Cnt.b] 1510 200]
 }
 foreach type {via1 via2 via3 via4} {
-    dict set blotile::cuts $type [list 5 [blotile::rn V1.a] [blotile::rn V1.b] 1420 290]
+    dict set blotile::cuts $type [list 5 [blotile::rule_nm V1.a] [blotile::rule_nm V1.b] 1420 290]
 }
-dict set blotile::cuts via5  [list 100 [blotile::rn TV1.a] [blotile::rn TV1.b] 0 [blotile::rn TV1.b]]
-dict set blotile::cuts mimcc [list 360 [blotile::rn TV1.a] 840 0 840]
+dict set blotile::cuts via5  [list 100 [blotile::rule_nm TV1.a] [blotile::rule_nm TV1.b] 0 [blotile::rule_nm TV1.b]]
+dict set blotile::cuts mimcc [list 360 [blotile::rule_nm TV1.a] 840 0 840]
 unset type
 
 # Size in nm of the contact region that gives exactly count cuts in a row

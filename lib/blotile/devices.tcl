@@ -22,12 +22,12 @@ proc blotile::mos_fingers {x0 y0 args} {
     set w  [nm [dict get $p w]]
     set l  [nm [dict get $p l]]
     set nf [dict get $p nf]
-    set cont [rn Cnt.a]
-    require mos_fingers {$l >= [rn Gat.a]} "L of [um $l] um is under Gat.a" Gat.a
-    require mos_fingers {$w >= $cont + 2 * [rn Cnt.c]} \
+    set cont [rule_nm Cnt.a]
+    require mos_fingers {$l >= [rule_nm Gat.a]} "L of [um $l] um is under Gat.a" Gat.a
+    require mos_fingers {$w >= $cont + 2 * [rule_nm Cnt.c]} \
         "finger W of [um $w] um leaves no room for a contact" Cnt.c
-    set pitch [expr {$cont + 2 * [rn Cnt.f] + $l}]
-    require mos_fingers {$pitch - ($cont + 2 * [column_widen]) >= [rn M1.b]} \
+    set pitch [expr {$cont + 2 * [rule_nm Cnt.f] + $l}]
+    require mos_fingers {$pitch - ($cont + 2 * [column_widen]) >= [rule_nm M1.b]} \
         "Metal1 columns closer than M1.b" M1.b
     return [mos_row $x0 $y0 $type $w $l c[string repeat gc $nf] 0]
 }
@@ -35,8 +35,8 @@ proc blotile::mos_fingers {x0 y0 args} {
 # Half the growth of a contact column's Metal1 over its contacts, which
 # leaves room for a Via1
 proc blotile::column_widen {} {
-    set via [expr {[rn V1.a] + 2 * [rn V1.c]}]
-    return [expr {([snap_up [expr {max([rn Cnt.a], $via)}]] - [rn Cnt.a]) / 2}]
+    set via [expr {[rule_nm V1.a] + 2 * [rule_nm V1.c]}]
+    return [expr {([snap_up [expr {max([rule_nm Cnt.a], $via)}]] - [rule_nm Cnt.a]) / 2}]
 }
 
 # Diffusion strip along x, lower left corner at x0 y0 (nm), drawn from a
@@ -51,9 +51,9 @@ proc blotile::mos_row {x0 y0 type w l sequence gap} {
         error "blotile: mos_row: '$sequence' must run from contact to contact with gates between" \
             {} {BLOTILE PARAM}
     }
-    set cont    [rn Cnt.a]
-    set encl    [rn Cnt.c]
-    set to_gate [rn Cnt.f]
+    set cont    [rule_nm Cnt.a]
+    set encl    [rule_nm Cnt.c]
+    set to_gate [rule_nm Cnt.f]
     set diff  [dict get {n ndiff p pdiff} $type]
     set gate  [dict get {n nfet p pfet} $type]
     set dcont [dict get {n ndc p pdc} $type]
@@ -88,14 +88,14 @@ proc blotile::mos_row {x0 y0 type w l sequence gap} {
     set columns {}
     foreach cx $contacts {
         cut_array $dcont $cx $cy1 1 $rows
-        set m1 [m1_area [list [expr {$cx - $widen}] [expr {$cy1 - [rn M1.c1]}] \
-            [expr {$cx + $cont + $widen}] [expr {$cy2 + [rn M1.c1]}]] y both]
+        set m1 [m1_area [list [expr {$cx - $widen}] [expr {$cy1 - [rule_nm M1.c1]}] \
+            [expr {$cx + $cont + $widen}] [expr {$cy2 + [rule_nm M1.c1]}]] y both]
         rect metal1 {*}$m1
         lappend columns [list [lindex $m1 0] [lindex $m1 2]]
     }
 
     # gates
-    set ext [rn Gat.c]
+    set ext [rule_nm Gat.c]
     foreach item $gates {
         lassign $item gx1 gx2
         rect poly $gx1 [expr {$y0 - $ext}] $gx2 [expr {$y0 + $w + $ext}]
@@ -108,8 +108,8 @@ proc blotile::mos_row {x0 y0 type w l sequence gap} {
 
 # Diffusion width in nm of nf gates of length l (nm) drawn by mos_fingers
 proc blotile::mos_span {nf l} {
-    set cont [rn Cnt.a]
-    return [expr {2 * [rn Cnt.c] + $nf * ($cont + 2 * [rn Cnt.f] + $l) + $cont}]
+    set cont [rule_nm Cnt.a]
+    return [expr {2 * [rule_nm Cnt.c] + $nf * ($cont + 2 * [rule_nm Cnt.f] + $l) + $cont}]
 }
 
 # Metal1 columns of a mos_fingers dict that are odd or even among those of
@@ -141,8 +141,8 @@ proc blotile::mos_columns {fingers parity {first 0} {last end}} {
 proc blotile::mos_strap {fingers parity y1 y2 {first 0} {last end}} {
     set chosen [mos_columns $fingers $parity $first $last]
     lassign [dict get $fingers m1_y] my1 my2
-    set strap [rect metal2 [expr {[lindex $chosen 0 0] - [rn M2.c1]}] $y1 \
-        [expr {[lindex $chosen end 1] + [rn M2.c1]}] $y2]
+    set strap [rect metal2 [expr {[lindex $chosen 0 0] - [rule_nm M2.c1]}] $y1 \
+        [expr {[lindex $chosen end 1] + [rule_nm M2.c1]}] $y2]
     foreach column $chosen {
         via1_cross [list [lindex $column 0] $my1 [lindex $column 1] $my2] $strap
     }
@@ -169,7 +169,7 @@ proc blotile::via_on {level a b} {
     variable cuts
     lassign $a ax1 ay1 ax2 ay2
     lassign $b bx1 by1 bx2 by2
-    set inset [expr {[rn Vn.c1] - [lindex [dict get $cuts via$level] 0]}]
+    set inset [expr {[rule_nm Vn.c1] - [lindex [dict get $cuts via$level] 0]}]
     return [cut_fit via$level [expr {max($ax1, $bx1) + $inset}] [expr {max($ay1, $by1) + $inset}] \
         [expr {min($ax2, $bx2) - $inset}] [expr {min($ay2, $by2) - $inset}]]
 }
@@ -235,8 +235,8 @@ proc blotile::gate_bar {fingers side {first 0} {last end}} {
     }
     lassign [dict get $fingers diff] - dy1 - dy2
     lassign [dict get $fingers m1_y] my1 my2
-    set cont [rn Cnt.a]
-    set encl [rn Cnt.d]
+    set cont [rule_nm Cnt.a]
+    set encl [rule_nm Cnt.d]
     set height [expr {$cont + 2 * $encl}]
 
     # The bar clears the diffusion, and its Metal1 clears the column ends.
@@ -245,7 +245,7 @@ proc blotile::gate_bar {fingers side {first 0} {last end}} {
     } else {
         set overhang [expr {$dy1 - $my1}]
     }
-    set gap [snap_up [expr {max([rn Gat.d], [rn Cnt.e] - $encl, $overhang + [rn M1.b] - $encl)}]]
+    set gap [snap_up [expr {max([rule_nm Gat.d], [rule_nm Cnt.e] - $encl, $overhang + [rule_nm M1.b] - $encl)}]]
     if {$side eq "top"} {
         set by1 [expr {$dy2 + $gap}]
     } else {
@@ -271,7 +271,7 @@ proc blotile::gate_bar {fingers side {first 0} {last end}} {
     lassign [cut_fit pc [expr {$gx1 + $encl}] [expr {$by1 + $encl}] \
         [expr {$gx2 - $encl}] [expr {$by2 - $encl}]] - - region
     lassign $region cx1 cy1 cx2 cy2
-    set c1 [rn M1.c1]
+    set c1 [rule_nm M1.c1]
     return [rect metal1 {*}[m1_area [list [expr {$cx1 - $c1}] $cy1 [expr {$cx2 + $c1}] $cy2] x both]]
 }
 
@@ -297,7 +297,7 @@ proc blotile::mos_unit {args} {
 # NFET gate to p+, pSD.i from a PFET gate to n+, each with Magic's pSD growth
 proc blotile::tap_gap {} {
     variable psd_growth
-    return [snap_up [expr {max([rn pSD.j], [rn pSD.i]) + $psd_growth}]]
+    return [snap_up [expr {max([rule_nm pSD.j], [rule_nm pSD.i]) + $psd_growth}]]
 }
 
 # Tap strip of type ptap (substrate) or nsd (NWell) with one row of contacts
@@ -309,14 +309,14 @@ proc blotile::tap_strip {type x1 y1 x2 y2} {
     if {![dict exists $contacts $type]} {
         error "blotile: tap_strip: type must be ptap or nsd, not '$type'" {} {BLOTILE PARAM}
     }
-    set encl [rn Cnt.c]
+    set encl [rule_nm Cnt.c]
     set across [expr {min($x2 - $x1, $y2 - $y1)}]
-    require tap_strip {$across >= [rn Cnt.a] + 2 * $encl} "tap narrower than a contact" Cnt.c
+    require tap_strip {$across >= [rule_nm Cnt.a] + 2 * $encl} "tap narrower than a contact" Cnt.c
     rect $type $x1 $y1 $x2 $y2
     lassign [cut_fit [dict get $contacts $type] [expr {$x1 + $encl}] [expr {$y1 + $encl}] \
         [expr {$x2 - $encl}] [expr {$y2 - $encl}]] cols rows region
     lassign $region cx1 cy1 cx2 cy2
-    set c1 [rn M1.c1]
+    set c1 [rule_nm M1.c1]
     if {$x2 - $x1 >= $y2 - $y1} {
         set box [list [expr {$cx1 - $c1}] $cy1 [expr {$cx2 + $c1}] $cy2]
         return [rect metal1 {*}[m1_area $box x both]]
@@ -341,7 +341,7 @@ proc blotile::ntap_strip {x1 y1 x2 y2} {
 # no device in extraction. The marker covers the poly with the pSD margin.
 proc blotile::mark_extblock {poly} {
     lassign $poly x1 y1 x2 y2
-    set margin [rn Rppd.b]
+    set margin [rule_nm Rppd.b]
     gds_mark 111 0 [list [expr {$x1 - $margin}] [expr {$y1 - $margin}] \
         [expr {$x2 + $margin}] [expr {$y2 + $margin}]]
 }
@@ -358,10 +358,10 @@ proc blotile::via1_cross {m1 m2} {
     lassign $m2 bx1 by1 bx2 by2
     variable cuts
     set border [lindex [dict get $cuts via1] 0]
-    set x1 [expr {max($ax1 + [rn V1.c], $bx1 + [rn M2.c1]) - $border}]
-    set x2 [expr {min($ax2 - [rn V1.c], $bx2 - [rn M2.c1]) + $border}]
-    set y1 [expr {max($ay1 + [rn V1.c1], $by1 + [rn M2.c]) - $border}]
-    set y2 [expr {min($ay2 - [rn V1.c1], $by2 - [rn M2.c]) + $border}]
+    set x1 [expr {max($ax1 + [rule_nm V1.c], $bx1 + [rule_nm M2.c1]) - $border}]
+    set x2 [expr {min($ax2 - [rule_nm V1.c], $bx2 - [rule_nm M2.c1]) + $border}]
+    set y1 [expr {max($ay1 + [rule_nm V1.c1], $by1 + [rule_nm M2.c]) - $border}]
+    set y2 [expr {min($ay2 - [rule_nm V1.c1], $by2 - [rule_nm M2.c]) + $border}]
     return [cut_fit via1 $x1 $y1 $x2 $y2]
 }
 
@@ -378,7 +378,7 @@ proc blotile::via_stack {box first last} {
     require via_stack {$width * $height >= [rule Mn.d] * 1e6} \
         "box of [um $width] x [um $height] um under the metal area Mn.d" Mn.d
     if {$last == 6} {
-        require via_stack {min($width, $height) >= [rn TM1.a]} \
+        require via_stack {min($width, $height) >= [rule_nm TM1.a]} \
             "box of [um $width] x [um $height] um narrower than TM1.a" TM1.a
     }
     variable cuts
@@ -389,9 +389,9 @@ proc blotile::via_stack {box first last} {
         set type via$level
         set border [lindex [dict get $cuts $type] 0]
         if {$level == 5} {
-            set inset [expr {[rn TV1.d] - $border}]
+            set inset [expr {[rule_nm TV1.d] - $border}]
         } else {
-            set inset [expr {[rn Vn.c1] - $border}]
+            set inset [expr {[rule_nm Vn.c1] - $border}]
         }
         cut_fit $type [expr {$x1 + $inset}] [expr {$y1 + $inset}] \
             [expr {$x2 - $inset}] [expr {$y2 - $inset}]

@@ -11,15 +11,15 @@
 # contacts, so that gates drawn at the same finger widths abut with their
 # rails in line, whatever they route there.
 proc blotile::logic_plan {wn wp} {
-    set cont [rn Cnt.a]
-    set tap  [expr {$cont + 2 * [rn Cnt.c]}]
+    set cont [rule_nm Cnt.a]
+    set tap  [expr {$cont + 2 * [rule_nm Cnt.c]}]
 
     set gap [tap_gap]
 
     # contact tiers between the rows
-    set lift   [expr {max([rn Gat.d] + [rn Cnt.d], [rn Cnt.e])}]
-    set pitch  [expr {max($cont + 2 * [rn Cnt.d] + [rn Gat.b], $cont + 2 * [rn M1.c1] + [rn M1.b])}]
-    set middle [expr {max(2 * $lift + 2 * $pitch + $cont, [rn NW.c] + [rn NW.d])}]
+    set lift   [expr {max([rule_nm Gat.d] + [rule_nm Cnt.d], [rule_nm Cnt.e])}]
+    set pitch  [expr {max($cont + 2 * [rule_nm Cnt.d] + [rule_nm Gat.b], $cont + 2 * [rule_nm M1.c1] + [rule_nm M1.b])}]
+    set middle [expr {max(2 * $lift + 2 * $pitch + $cont, [rule_nm NW.c] + [rule_nm NW.d])}]
 
     set ny  [expr {$tap + $gap}]
     set mid [expr {$ny + $wn}]
@@ -31,19 +31,19 @@ proc blotile::logic_plan {wn wp} {
     set centre [snap_down [expr {($low + $high) / 2}]]
     return [dict create vss [list 0 $tap] vdd [list $vdd $top] ny $ny py $py \
         tiers [list $low $centre $high] \
-        well [list [expr {$py - [rn NW.c]}] [expr {$top + [rn NW.e]}]]]
+        well [list [expr {$py - [rule_nm NW.c]}] [expr {$top + [rule_nm NW.e]}]]]
 }
 
 # Space from a cell side to its diffusion, half of Act.b, so that neighbours
 # abut
 proc blotile::logic_margin {} {
-    return [snap_up [expr {([rn Act.b] + 1) / 2}]]
+    return [snap_up [expr {([rule_nm Act.b] + 1) / 2}]]
 }
 
 proc blotile::logic_check {what wn wp l} {
-    require $what {$l >= [rn Gat.a]} "L of [um $l] um is under Gat.a" Gat.a
+    require $what {$l >= [rule_nm Gat.a]} "L of [um $l] um is under Gat.a" Gat.a
     foreach {name w} [list wn $wn wp $wp] {
-        require $what {$w >= [rn Cnt.a] + 2 * [rn Cnt.c]} \
+        require $what {$w >= [rule_nm Cnt.a] + 2 * [rule_nm Cnt.c]} \
             "-$name of [um $w] um leaves no room for a contact" Cnt.c
     }
 }
@@ -57,7 +57,7 @@ proc blotile::logic_check {what wn wp l} {
 # Metal1 rails as a port dict.
 proc blotile::logic_rails {width plan} {
     # Contacts keep half of Cnt.b from the cell sides.
-    set inset [expr {[snap_up [expr {([rn Cnt.b] + 1) / 2}]] - [rn Cnt.c]}]
+    set inset [expr {[snap_up [expr {([rule_nm Cnt.b] + 1) / 2}]] - [rule_nm Cnt.c]}]
     set right [expr {$width - $inset}]
 
     lassign [dict get $plan vss] y1 y2
@@ -72,7 +72,7 @@ proc blotile::logic_rails {width plan} {
 
     # The NWell runs NW.e past the cell sides to enclose the tap ends.
     lassign [dict get $plan well] y1 y2
-    set margin [rn NW.e]
+    set margin [rule_nm NW.e]
     rect nwell -$margin $y1 [expr {$width + $margin}] $y2
     return [dict create VSS [list metal1 $vss] VDD [list metal1 $vdd]]
 }
@@ -83,7 +83,7 @@ proc blotile::logic_rails {width plan} {
 
 # Width in nm of a gate pad's Metal1, which holds M1.d on its own
 proc blotile::pad_width {} {
-    set height [expr {[rn Cnt.a] + 2 * [rn M1.c1]}]
+    set height [expr {[rule_nm Cnt.a] + 2 * [rule_nm M1.c1]}]
     return [snap_up [expr {int(ceil([rule M1.d] * 1e6 / $height))}]]
 }
 
@@ -95,9 +95,9 @@ proc blotile::gate_pad {gate side y inset} {
         error "blotile: gate_pad: side must be left or right, not '$side'" {} {BLOTILE PARAM}
     }
     lassign $gate x1 x2
-    set cont  [rn Cnt.a]
-    set encl  [rn Cnt.d]
-    set c1    [rn M1.c1]
+    set cont  [rule_nm Cnt.a]
+    set encl  [rule_nm Cnt.d]
+    set c1    [rule_nm M1.c1]
     set width [pad_width]
     set py1 [expr {$y - $encl}]
     set py2 [expr {$y + $cont + $encl}]
@@ -153,7 +153,7 @@ proc blotile::inv_buf {args} {
     lassign [dict get $plan tiers] low centre high
 
     # gates
-    set cont [rn Cnt.a]
+    set cont [rule_nm Cnt.a]
     set gates [dict get $nmos gates]
     foreach gate $gates {
         lassign $gate x1 x2
@@ -163,7 +163,7 @@ proc blotile::inv_buf {args} {
         rect poly [lindex $gates 0 0] $low [lindex $gates end 1] [expr {$low + $cont}]
     }
     set columns [dict get $nmos columns]
-    set inset [expr {[rn M1.b] - ([lindex $columns 1 0] - [lindex $gates 0 1])}]
+    set inset [expr {[rule_nm M1.b] - ([lindex $columns 1 0] - [lindex $gates 0 1])}]
     dict set ports A [list metal1 [gate_pad [lindex $gates 0] left $centre $inset]]
 
     # sources to the rails, drains through the middle
@@ -186,7 +186,7 @@ proc blotile::inv_buf {args} {
     if {[llength $drains] == 1} {
         set output [lindex $drains 0]
     } else {
-        set c1 [rn M1.c1]
+        set c1 [rule_nm M1.c1]
         set output [rect metal1 [lindex $drains 0 0] [expr {$centre - $c1}] \
             [lindex $drains end 2] [expr {$centre + $cont + $c1}]]
     }
@@ -220,12 +220,12 @@ proc blotile::xor2 {args} {
 
     # The series node is long enough for a pad of the inner gate to clear
     # the outer gate in poly and the outer column in Metal1.
-    set cont  [rn Cnt.a]
-    set encl  [rn Cnt.d]
+    set cont  [rule_nm Cnt.a]
+    set encl  [rule_nm Cnt.d]
     set widen [column_widen]
-    set inset [expr {[rn M1.b] + $widen - [rn Cnt.f]}]
-    set gap [expr {max([rn Gat.b], $inset + $cont + $encl + [rn Gat.b] - $l, \
-        $inset + [pad_width] + [rn M1.b] + $widen - [rn Cnt.f] - 2 * $l)}]
+    set inset [expr {[rule_nm M1.b] + $widen - [rule_nm Cnt.f]}]
+    set gap [expr {max([rule_nm Gat.b], $inset + $cont + $encl + [rule_nm Gat.b] - $l, \
+        $inset + [pad_width] + [rule_nm M1.b] + $widen - [rule_nm Cnt.f] - 2 * $l)}]
 
     set plan [logic_plan $wn $wp]
     set x0 [logic_margin]
@@ -260,7 +260,7 @@ proc blotile::xor2 {args} {
     rect poly $lx1 [expr {$high - $encl}] $lx2 $py
     lassign [pad_via [gate_pad $inner_right right $low $inset]] ax1 ay1 ax2 ay2
     lassign [pad_via [gate_pad $inner_left left $high $inset]] bx1 by1 bx2 by2
-    set cap [expr {[rn M2.c1] - [lindex [dict get $cuts via1] 0]}]
+    set cap [expr {[rule_nm M2.c1] - [lindex [dict get $cuts via1] 0]}]
     rect metal2 $ax1 [expr {$ay1 - $cap}] $ax2 $by2
     dict set ports AN [list metal2 [rect metal2 [expr {$bx1 - $cap}] $by1 $ax2 $by2]]
 

@@ -28,7 +28,7 @@ proc blotile::ring_box {what box} {
         }
     }
     lassign $box x1 y1 x2 y2
-    set least [rn Act.a]
+    set least [rule_nm Act.a]
     require $what {$x2 - $x1 >= $least && $y2 - $y1 >= $least} \
         "box of [um [expr {$x2 - $x1}]] x [um [expr {$y2 - $y1}]] um is smaller than the least feature it can hold" \
         Act.a
@@ -39,8 +39,8 @@ proc blotile::ring_box {what box} {
 # sides keep Cnt.b from those of the bottom and top.
 proc blotile::tap_ring {type sides} {
     set contact [dict get {ptap ptapc nsd nsc} $type]
-    set encl [rn Cnt.c]
-    set clear [expr {[rn Cnt.b] - $encl}]
+    set encl [rule_nm Cnt.c]
+    set clear [expr {[rule_nm Cnt.b] - $encl}]
     set metal {}
     set k 0
     foreach side $sides {
@@ -71,8 +71,8 @@ proc blotile::ptap_ring {box args} {
     set space [nm [dict get $p space]]
     set width [nm [dict get $p width]]
     ring_box ptap_ring $box
-    require ptap_ring {$space >= max([rn Act.b], [rn NW.f])} "space of [um $space] um under NW.f" NW.f
-    require ptap_ring {$width >= [rn Cnt.a] + 2 * [rn Cnt.c]} \
+    require ptap_ring {$space >= max([rule_nm Act.b], [rule_nm NW.f])} "space of [um $space] um under NW.f" NW.f
+    require ptap_ring {$width >= [rule_nm Cnt.a] + 2 * [rule_nm Cnt.c]} \
         "width of [um $width] um leaves no room for a contact" Cnt.c
 
     set metal [tap_ring ptap [ring_sides $box $space $width]]
@@ -94,16 +94,16 @@ proc blotile::nwell_ring {box args} {
         error "blotile: nwell_ring: -fill must be none, nwell or nbl, not '$fill'" {} {BLOTILE PARAM}
     }
     ring_box nwell_ring $box
-    require nwell_ring {$space >= [rn NW.d]} "space of [um $space] um under NW.d" NW.d
-    require nwell_ring {$width >= [rn Cnt.a] + 2 * [rn Cnt.c]} \
+    require nwell_ring {$space >= [rule_nm NW.d]} "space of [um $space] um under NW.d" NW.d
+    require nwell_ring {$width >= [rule_nm Cnt.a] + 2 * [rule_nm Cnt.c]} \
         "width of [um $width] um leaves no room for a contact" Cnt.c
 
-    set margin [rn NW.e]
+    set margin [rule_nm NW.e]
     set band [expr {$width + 2 * $margin}]
-    require nwell_ring {$band >= [rn NW.a]} "NWell band of [um $band] um under NW.a" NW.a
+    require nwell_ring {$band >= [rule_nm NW.a]} "NWell band of [um $band] um under NW.a" NW.a
     if {$fill eq "nbl"} {
-        require nwell_ring {$space >= [rn nmosi.c]} "space of [um $space] um under nmosi.c" nmosi.c
-        require nwell_ring {$space + $band >= [rn nmosi.b]} \
+        require nwell_ring {$space >= [rule_nm nmosi.c]} "space of [um $space] um under nmosi.c" nmosi.c
+        require nwell_ring {$space + $band >= [rule_nm nmosi.b]} \
             "nBuLay reaches only [um [expr {$space + $band}]] um past the box, under nmosi.b" nmosi.b
     }
     set inner [grown $box $space]
