@@ -281,6 +281,13 @@ fails  routes_lone_metal5 {
     blotile::route_match $table [path_groups]
 } {BLOTILE ROUTE} {*path0 has no metal5, which path4 has*}
 
+# A layer shorter than the tolerance still has to be on every path.
+fails  routes_lone_short_metal5 {
+    set table $core_table
+    dict set table C4 metal5 50
+    blotile::route_match $table [path_groups]
+} {BLOTILE ROUTE} {*path0 has no metal5, which path4 has*}
+
 # Path 3 without its whole Metal4 run, from the array and from the bank
 fails  routes_no_metal4 {
     blotile::route_match [without [without $core_table C3 metal4] S3 metal4] [path_groups]

@@ -326,6 +326,21 @@ check  core_exceeds_rej_low {
     dict set tones tt 300 rej_db 14.999
     core_tones_misses $tones {tt ss_hot} {300 400 500} $core_specs
 } {{rejection_300 at tt (15)}}
+# Figures exactly at their rows meet them, and just past they miss.
+check  core_tones_at_rows {
+    set tones [core_tones_case 4.0]
+    dict set tones tt 300 rej_db 15.0
+    dict set tones tt 400 q 40.0
+    dict set tones ss_hot 400 offset_pct 1.0
+    core_tones_misses $tones {tt ss_hot} {300 400 500} $core_specs
+} {}
+check  core_tones_past_rows {
+    set tones [core_tones_case 4.001]
+    dict set tones tt 300 rej_db 14.999
+    dict set tones tt 400 q 39.999
+    dict set tones ss_hot 400 offset_pct 1.001
+    core_tones_misses $tones {tt ss_hot} {300 400 500} $core_specs
+} {{rejection_300 at tt (15)} {q at tt (40)} {centre_offset at ss_hot (1.001)} {insertion_loss_500 at ss_hot (4.001)}}
 check  core_q_only_at_400 {
     set tones [core_tones_case 2.5]
     dict set tones tt 300 q 39.0
