@@ -15,7 +15,7 @@ set core_number  {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 
 # Node X of the plan: at most 140 fF with the 100 fF port load
 set core_port_load_ff 100.0
-set core_cx_limit_ff  140.0
+set core_cx_budget_ff 140.0
 set core_spread_aim   0.5
 
 set core_tones_fos     {300 400 500}
@@ -270,11 +270,11 @@ proc core_sizes {} {
 # ------------------------------------------------------------------------------
 
 proc core_cx_meets {cx_ff} {
-    global core_number core_port_load_ff core_cx_limit_ff
+    global core_number core_port_load_ff core_cx_budget_ff
     if {![regexp $core_number $cx_ff]} {
         error "core: unreadable Cx '$cx_ff'"
     }
-    expr {$cx_ff + $core_port_load_ff <= $core_cx_limit_ff}
+    expr {$cx_ff + $core_port_load_ff <= $core_cx_budget_ff}
 }
 
 proc core_spread_meets {spread} {
@@ -345,7 +345,7 @@ proc core_tones_verdict {tones corners fos specs what} {
 }
 
 proc core_report {results tones crossings gaps model specs conditions corners commit netlist area commands} {
-    global core_paths core_port_load_ff core_cx_limit_ff core_spread_aim core_tones_fos
+    global core_paths core_port_load_ff core_cx_budget_ff core_spread_aim core_tones_fos
     global core_crossings core_crossing_fos core_gap_corner core_gap_fo
     set title "filter_core characterisation"
     set rule [string repeat = [string length $title]]
@@ -429,11 +429,12 @@ proc core_report {results tones crossings gaps model specs conditions corners co
 
     # Node X
     set load [format %.0f $core_port_load_ff]
-    set limit [format %.0f $core_cx_limit_ff]
+    set budget [format %.0f $core_cx_budget_ff]
     lappend lines "" {*}[delay_heading "4. Capacitance of node X" =]
-    lappend lines {*}[delay_paragraph "The plan allows at most $limit fF at node\
-        X, including a port load of $load fF. Cx at each corner, its share to the\
-        gates, and Cx with the port load are listed in the following table."]
+    lappend lines {*}[delay_paragraph "The plan (\"blotile architecture\",\
+        section 1.1) budgets at most $budget fF at node X, including a port load\
+        of $load fF. Cx at each corner, its share to the gates, and Cx with the\
+        port load are listed in the following table."]
     set rows {}
     foreach corner $corners {
         set cx [dict get $results $corner cx_ff]
@@ -448,14 +449,14 @@ proc core_report {results tones crossings gaps model specs conditions corners co
         The rest is the coupling from X to the paths inside the switches and\
         their straps, the source junctions and the X strap."]
     if {[llength $failing] == 0} {
-        lappend lines {*}[delay_paragraph "Cx with the port load meets the limit of\
-            $limit fF at every corner."]
+        lappend lines {*}[delay_paragraph "Cx with the port load meets the budget of\
+            $budget fF at every corner."]
     } elseif {[llength $failing] == [llength $corners]} {
-        lappend lines {*}[delay_paragraph "Cx with the port load exceeds the limit\
-            of $limit fF at every corner."]
+        lappend lines {*}[delay_paragraph "Cx with the port load exceeds the budget\
+            of $budget fF at every corner."]
     } else {
-        lappend lines {*}[delay_paragraph "Cx with the port load exceeds the limit\
-            of $limit fF at [delay_words $failing]."]
+        lappend lines {*}[delay_paragraph "Cx with the port load exceeds the budget\
+            of $budget fF at [delay_words $failing]."]
     }
 
     # Paths

@@ -658,6 +658,7 @@ proc sizing::report {inputs result} {
     lappend lines [format "  %-22s %10.1f um" "switch W" $width]
     lappend lines [format "  %-22s %10.1f ps, with gate edges of %.0f ps" "gap at half supply" $gap_ps $edge_ps]
     lappend lines ""
+    lappend lines [format "First-order model, band at %.0f MHz" $top]
     lappend lines [format "%-12s %8s %8s %8s %8s %8s %8s %8s %8s %8s %8s" \
         Corner R_Ohm Ron_Ohm C_pF Cx_fF Gap_ps BW_MHz tau_ns Q_300 Q_400 Q_500]
     foreach corner $corners {
@@ -669,6 +670,7 @@ proc sizing::report {inputs result} {
             set figures [analytic $resistance $ron $capacitance $cx $fo]
             lappend qs [format %8.1f [dict get $figures q]]
         }
+        set figures [analytic $resistance $ron $capacitance $cx [expr {$top * 1e6}]]
         append row [format " %8.2f %8.1f " [dict get $figures bw_mhz] [dict get $figures tau_ns]] [join $qs " "]
         lappend lines $row
     }

@@ -1,5 +1,5 @@
 # ==============================================================================
-# gds.tcl   adds marker layers that Magic leaves out of its GDS
+# gds.tcl   marker layers that Magic leaves out of its GDS
 # ==============================================================================
 
 namespace eval blotile {

@@ -1,5 +1,5 @@
 # ==============================================================================
-# cap_small.tcl   cap_array of 20 um x 25 um halves at its least spacings
+# cap_small.tcl   cap_array of 20 x 25 um halves, least spacings
 # ==============================================================================
 
 lappend auto_path [file join [file dirname [info script]] .. .. .. lib]
