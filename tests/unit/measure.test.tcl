@@ -225,11 +225,14 @@ check  measure_fit_lorentzian {
 # With u = 1 / (1 + x^2), |H|^2 = 0.01 + 0.16 u + 0.64 u, and half of the
 # peak 0.81 is reached at u = 0.49375, x = 1.01258, so Q = 60 / 1.01258 =
 # 59.2546 and the peak is 0.9.
-check  measure_fit_feedthrough {
-    lassign [measure_points {1 -2 3 -4} {
+proc measure_feedthrough {} {
+    measure_points {1 -2 3 -4} {
         lassign [measure_pole 0.8 [expr {120 * ($f - 400.4e6) / 400.4e6}]] re im
         list [expr {$re + 0.1}] $im
-    }] freqs gains
+    }
+}
+check  measure_fit_feedthrough {
+    lassign [measure_feedthrough] freqs gains
     set fit [tones::fit $freqs $gains]
     list [within [dict get $fit q] 59.2546 1e-4] [within [dict get $fit h0] 0.9 1e-5] \
         [within [dict get $fit fc] 400.4e6 1e-6]
@@ -263,10 +266,7 @@ proc measure_fit_spread {freqs gains} {
 
 # Errors of Q in %, centre in % and peak in dB of the fit with feedthrough
 check  measure_fit_error_spread {
-    lassign [measure_points {1 -2 3 -4} {
-        lassign [measure_pole 0.8 [expr {120 * ($f - 400.4e6) / 400.4e6}]] re im
-        list [expr {$re + 0.1}] $im
-    }] freqs gains
+    lassign [measure_feedthrough] freqs gains
     set error [tones::fit_error $freqs $gains]
     lassign [measure_fit_spread $freqs $gains] q fc h0
     list [close_to [dict get $error q_err_pct] $q] [close_to [dict get $error fc_err_pct] $fc] \
