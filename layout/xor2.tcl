@@ -6,5 +6,5 @@ lappend auto_path [file join [file dirname [info script]] .. lib]
 package require blotile
 
 blotile::open_cell xor2
-blotile::ports [blotile::xor2 -wn 1.0 -wp 2.0 -l 0.13] {A AN B BN Y VDD VSS}
+blotile::ports [blotile::xor2 -wn 1.0 -wp 4.0 -l 0.13] {A AN B BN Y VDD VSS}
 blotile::write_cell xor2

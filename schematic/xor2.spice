@@ -6,8 +6,8 @@ XM1 Y  A  N1  VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XM2 N1 B  VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XM3 Y  AN N2  VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XM4 N2 BN VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XM5 Y  AN P1  VDD sg13_lv_pmos w=2u l=0.13u ng=1
-XM6 P1 B  VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
-XM7 Y  A  P2  VDD sg13_lv_pmos w=2u l=0.13u ng=1
-XM8 P2 BN VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
+XM5 Y  AN P1  VDD sg13_lv_pmos w=4u l=0.13u ng=1
+XM6 P1 B  VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1
+XM7 Y  A  P2  VDD sg13_lv_pmos w=4u l=0.13u ng=1
+XM8 P2 BN VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1
 .ends xor2
