@@ -12,8 +12,14 @@
 * Start from the table of the corner
 * ------------------------------------------------------------------------------
 
+* The operating point gives the temperature. Every vector of the search is
+* then kept in the const plot, because those made in one run's plot are
+* lost to the next.
 op
 let corner_temp = v(tsense)
+set tune_temp = $&corner_temp
+setplot const
+let corner_temp = $tune_temp
 let vhalf = vdd_cs / 2
 let tab_v = tab_v_tt
 let tab_f = tab_f_tt
@@ -54,6 +60,9 @@ let tune_runs = 0
 let tune_done = 0
 let v_last = 0
 let f_last = 0
+let v_next = 0
+let fo_tuned = 0
+let tune_error_pct = 0
 while tune_done eq 0
   alter Vctrl dc = $&vctrl_used
   tran 50p $&tune_stop 0 50p
