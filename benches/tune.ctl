@@ -56,6 +56,7 @@ end
 
 let tune_tolerance = 0.5
 let tune_periods = 50
+let tune_least = 10
 let tune_runs = 0
 let tune_done = 0
 let v_last = 0
@@ -75,7 +76,7 @@ while tune_done eq 0
   let rises = up[1,n] * (1 - up[0,n - 1]) * (time[1,n] gt tune_from) * (time[1,n] lt tune_to)
   let count = mean(rises) * n
   let fo_tuned = 0
-  if count gt tune_periods + 0.5
+  if count gt tune_least + 0.5
     let last_rise = floor(count - 0.5)
     meas tran tune_t0 when v(xdut.g0)=$&vhalf rise=1 td=$&tune_from > /dev/null
     meas tran tune_t1 when v(xdut.g0)=$&vhalf rise=$&last_rise td=$&tune_from > /dev/null
@@ -83,13 +84,15 @@ while tune_done eq 0
   end
   let tune_error_pct = 100 * (fo_tuned / fo_target - 1)
 
-  if abs(tune_error_pct) le tune_tolerance or tune_runs ge 3
+  * A clock timed over fewer than 50 periods only guides the next run.
+  let timed = count gt tune_periods + 0.5
+  if (abs(tune_error_pct) le tune_tolerance and timed) or tune_runs ge 3
     let tune_done = 1
   else
     * Secant through the last two runs, or along the table slope after the
     * first. A flat or falling slope, a stopped ring or a step out of range
     * bisects towards the target instead.
-    if tune_runs gt 1 and fo_tuned ne f_last
+    if tune_runs gt 1 and vctrl_used ne v_last
       let slope = (fo_tuned - f_last) / (vctrl_used - v_last)
     end
     let v_next = -1

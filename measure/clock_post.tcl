@@ -43,12 +43,12 @@ proc clock_post::current {folder} {
     set wave [clock::read_wave [file_of $folder current.dat]]
     set time  [clock::column $wave time]
     set phase [clock::column $wave v(xdut.g0)]
-    set rises [clock::crossings $time $phase [expr {[one $plan vdd] / 2}] rise \
+    set rises [clock::crossings $time $phase [expr {[one $plan vdd] / 2.0}] rise \
         [one $plan from] [one $plan to]]
     if {[llength $rises] < 2} {
         error "clock: [llength $rises] clock edges in the current window"
     }
-    set supply [clock::column $wave i(vdd)]
+    set supply [clock::column $wave i(Vdd)]
     set mean [clock::average $time $supply [lindex $rises 0] [lindex $rises end]]
     return [dict create idd_ma [expr {-1000 * $mean}] \
         current_periods [expr {[llength $rises] - 1}]]
@@ -64,7 +64,7 @@ proc clock_post::tuning {folder} {
     if {[llength $controls] != [llength $ends]} {
         error "clock: [llength $controls] controls against [llength $ends] step ends"
     }
-    set vdd   [one $plan vdd]
+    set vdd   [expr {double([one $plan vdd])}]
     set time  [clock::column $wave time]
     set phase [clock::column $wave [lindex $phase_names 0]]
 
@@ -117,7 +117,7 @@ proc clock_post::startup {folder} {
         set lists {}
         foreach name $phase_names {
             lappend lists [clock::crossings $time [clock::column $wave $name] \
-                [expr {[one $plan vdd] / 2}] rise [expr {$stop - 100e-9}] $stop]
+                [expr {[one $plan vdd] / 2.0}] rise [expr {$stop - 100e-9}] $stop]
         }
         set ok [expr {[dict get $settle settled] && [clock::in_order $lists]}]
         set t_ns [dict get $settle t_ns]
@@ -136,7 +136,7 @@ proc clock_post::pushing {folder} {
     set wave  [clock::read_wave [file_of $folder pushing.dat]]
     set time  [clock::column $wave time]
     set phase [clock::column $wave v(xdut.g0)]
-    set level [expr {[one $plan vdd] / 2}]
+    set level [expr {[one $plan vdd] / 2.0}]
     set figures [dict create]
     foreach key {nominal above back below} {
         set window [dict get $plan $key]

@@ -58,7 +58,7 @@ XMPD BIASP BIASP VDD   VDD sg13_lv_pmos w=4u   l=1u    ng=1
 XA3  DIV   SRC   VG    BIASP VDD VSS ota_p
 XCVG VG    VSS   VSS   VSS sg13_lv_nmos w=2u   l=2u    ng=1
 XMV  PSUM  VG    SRC   VSS sg13_lv_nmos w=10u  l=0.5u  ng=2
-XRV  SRC   VSS   VSS       rppd         w=2u   l=12.6u
+XRV  SRC   VSS   VSS       rppd         w=2u   l=11u
 XMO  PSUM  IREFF VSS   VSS sg13_lv_nmos w=1.2u l=2u    ng=1
 XMPS PSUM  PSUM  VDD   VDD sg13_lv_pmos w=20u  l=1u    ng=4
 XMPT TREF  PSUM  VDD   VDD sg13_lv_pmos w=20u  l=1u    ng=4
