@@ -10,26 +10,9 @@ namespace eval harness {
     variable passed 0
     variable failed 0
     variable missed {}
-    # Cases that fail today and stay in as listed misses. Every run of
-    # benches/tune.ctl stops with errors after its first tran, because its
-    # vectors belong to the plot of its op. Of these, tune_slow_start also
-    # reads a ring under 51 periods in the window as stopped, and
-    # tune_flat_bisects keeps the table slope where two runs agree.
-    # post_current_ngspice reads i(vdd) where ngspice writes i(Vdd).
-    variable known_misses {
-        post_current_ngspice
-        tune_table_exact
-        tune_table_off
-        tune_slow_start
-        tune_stopped_low
-        tune_flat
-        tune_flat_bisects
-        tune_nearly_flat
-        tune_falling
-        tune_above_range
-        tune_corner_hot
-        tune_corner_cold
-    }
+    # Cases that fail today and stay in as listed misses. Empty while every
+    # case passes.
+    variable known_misses {}
 }
 
 proc harness::report {name ok detail} {

@@ -253,7 +253,7 @@ proc post_current_case {name supply} {
     post_plan $folder current {"fo_mhz 400" "vdd 1.2" "from 5e-10" "to 6.05e-08"}
     set phase [lindex [post_phase_columns $post_times [post_trains $post_fixed]] 0]
     set current [lmap t $post_times [list expr $supply]]
-    post_wave $folder current [list [lindex $post_names 0] i(vdd)] [list $post_times $phase $current]
+    post_wave $folder current [list [lindex $post_names 0] i(Vdd)] [list $post_times $phase $current]
     return $folder
 }
 
