@@ -12,11 +12,11 @@ set vco_controls {0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 1.0}
 # Table
 # ------------------------------------------------------------------------------
 
-# Fo of each tuning step at one corner, from the figures fo_step1_mhz to
-# fo_step10_mhz of bench tuning. A missing step or a corner run twice is an
-# error, and so is a table that does not rise, because tune.ctl interpolates
-# between neighbours.
-proc vco_steps {runs corner count} {
+# Steps of bench tuning at one corner, from fo_stepK_mhz and order_stepK.
+# The table keeps the steps from which Fo rises to the last with the phases
+# in order, because tune.ctl interpolates between neighbours, and needs at
+# least three of them. Returns {controls frequencies dropped}.
+proc vco_steps {runs corner controls} {
     set found {}
     foreach run $runs {
         lassign $run settings figures
@@ -26,26 +26,46 @@ proc vco_steps {runs corner count} {
         if {$found ne ""} {
             error "vco: corner $corner was run twice"
         }
-        set found {}
-        for {set step 1} {$step <= $count} {incr step} {
-            if {![dict exists $figures fo_step${step}_mhz]} {
-                error "vco: no fo_step${step}_mhz at $corner"
+        set step 0
+        foreach control $controls {
+            incr step
+            foreach name [list fo_step${step}_mhz order_step$step] {
+                if {![dict exists $figures $name]} {
+                    error "vco: no $name at $corner"
+                }
             }
-            lappend found [dict get $figures fo_step${step}_mhz]
+            lappend found [list $control [dict get $figures fo_step${step}_mhz] \
+                [dict get $figures order_step$step]]
         }
     }
     if {$found eq ""} {
         error "vco: no tuning run at $corner"
     }
-    foreach low [lrange $found 0 end-1] high [lrange $found 1 end] {
-        if {!($high > $low)} {
-            error "vco: Fo at $corner does not rise ($low MHz, then $high MHz)"
+    set first [llength $found]
+    for {set index [expr {[llength $found] - 1}]} {$index >= 0} {incr index -1} {
+        lassign [lindex $found $index] control fo order
+        if {$order != 1 || $fo <= 0} {
+            break
         }
+        if {$index < [llength $found] - 1 && !($fo < [lindex $found $index+1 1])} {
+            break
+        }
+        set first $index
     }
-    return $found
+    set kept [lrange $found $first end]
+    if {[llength $kept] < 3} {
+        error "vco: only [llength $kept] usable tuning steps at $corner"
+    }
+    set values {}
+    set frequencies {}
+    foreach point $kept {
+        lappend values [lindex $point 0]
+        lappend frequencies [lindex $point 1]
+    }
+    return [list $values $frequencies [lrange $found 0 [expr {$first - 1}]]]
 }
 
-proc vco_table_text {table corners controls commit} {
+proc vco_table_text {table corners commit} {
     set lines [list \
         "* vco_table.inc   VCTRL against Fo of npath_bpf at the CI corners" \
         "" \
@@ -53,12 +73,17 @@ proc vco_table_text {table corners controls commit} {
         "* bench tuning on the schematic; edit the generator, not this file." \
         ".control"]
     foreach corner $corners {
-        lappend lines "compose tab_v_$corner values [join $controls { }]"
-        set values {}
-        foreach value [dict get $table $corner] {
-            lappend values [format %.2f $value]
+        lassign [dict get $table $corner] values frequencies dropped
+        foreach point $dropped {
+            lappend lines "* $corner: step at [lindex $point 0] V left out\
+                ([lindex $point 1] MHz, phases in order [lindex $point 2])"
         }
-        lappend lines "compose tab_f_$corner values [join $values { }]"
+        set rounded {}
+        foreach value $frequencies {
+            lappend rounded [format %.2f $value]
+        }
+        lappend lines "compose tab_v_$corner values [join $values { }]"
+        lappend lines "compose tab_f_$corner values [join $rounded { }]"
     }
     lappend lines ".endc"
     return "[join $lines \n]\n"
@@ -68,14 +93,16 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     cd $root
     set command [list signoff sim signoff/npath_bpf.toml tuning -j 3 --out build/char/vco \
         --corner [join $vco_corners ,]]
-    set failed [catch {exec {*}$command 2>@1} text]
-    if {$failed} {
-        error "vco: signoff sim failed:\n$text"
-    }
+    # signoff sim exits non-zero where a row is missed, so only runs that
+    # printed nothing count as a failure.
+    catch {exec {*}$command 2>@1} text
     set runs [char_runs tuning $text]
     set table {}
     foreach corner $vco_corners {
-        dict set table $corner [vco_steps $runs $corner [llength $vco_controls]]
+        if {[catch {vco_steps $runs $corner $vco_controls} steps]} {
+            error "$steps\n$text"
+        }
+        dict set table $corner $steps
     }
 
     set commit [string trim [exec git rev-parse --short HEAD]]
@@ -83,7 +110,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         append commit " with uncommitted changes"
     }
     set handle [open [file join benches vco_table.inc] w]
-    puts -nonewline $handle [vco_table_text $table $vco_corners $vco_controls $commit]
+    puts -nonewline $handle [vco_table_text $table $vco_corners $commit]
     close $handle
     puts "wrote benches/vco_table.inc"
 }

@@ -147,7 +147,10 @@ VSS   Metal1  substrate tap rail
 ====  ======  ===================================
 
 The procedure ``blotile::xor2`` takes -wn and -wp (the width of every NMOS
-and PMOS, 1.0 um and 2.0 um by default) and -l (0.13 um).
+and PMOS, 1.0 um and 2.0 um by default) and -l (0.13 um). The cell ``xor2``
+is drawn at -wn 1.0 and -wp 4.0, because the stacked PMOS of the default
+made the pulses of the command circuit wide (schematic probes of the XOR
+bank, in the command-circuit datasheet).
 
 
 3. inv_buf
@@ -219,11 +222,15 @@ signoff run printed them, are given in the following table.
 Cell        Size (um)       Area (um2)   Wiring (fF)
 ==========  ==============  ===========  ===========
 delay_cell  27.28 x 21.40   583.79       35.00
-xor2        3.02 x 5.90     17.909       2.443
+xor2        see below       see below    see below
 inv_buf     1.50 x 5.90     8.895        1.168
 ptap_ring   2.01 x 2.76     5.8374       0.632
 nwell_ring  2.99 x 3.74     11.183       0.912
 ==========  ==============  ===========  ===========
+
+The xor2 row was measured at -wp 2.0. The cell at -wp 4.0 is the same
+layout as the case xor_wide of section 6 with -wn 1.0, and its own figures
+are printed by the signoff run of CI.
 
 Of the delay cell's wiring, OUTN carries 9.9 fF and OUTP 9.1 fF, mostly to
 TAIL, VDD and VSS. Each output line crosses the tail on Metal3 on its way to

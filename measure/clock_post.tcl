@@ -91,6 +91,7 @@ proc clock_post::tuning {folder} {
         }
         lappend steps [list $control $fo $order]
         dict set figures fo_step${index}_mhz $fo
+        dict set figures order_step$index $order
     }
     return [dict merge [clock::tuning $steps] $figures]
 }
