@@ -1,0 +1,111 @@
+==========================
+blotile command circuit
+==========================
+
+The command circuit of ``npath_bpf`` turns VCTRL into eight non-overlapping
+phases G0 to G7 at Fo, each high for one eighth of the period, which drive
+the switches of ``filter_core``. It is drawn at transistor level from the
+project's cells and runs its specification rows on the schematic until the
+layouts of ``vco`` and ``xor_bank`` exist. It holds no ideal element.
+
+
+1. Circuit
+==========
+
+1.1 Ring and bias
+-----------------
+
+Eight ``delay_cell`` stages form a ring with one crossed pair, which runs at
+Fo/2. Their PMOS loads share the gate line VPG and their tails the line VBN.
+The bias is made as follows.
+
+- IREF flows into a diode (XMI) whose gate is low-pass filtered (XRG, XCG)
+  and mirrored into the swing reference, the OTA tails, the bias of the
+  V-to-I OTA and the offset current.
+- The swing reference REF is VDD less IREF times an rppd resistor (XRS),
+  about 0.48 V at tt, filtered by XRF and a MIM capacitor to VDD (XCF).
+- A replica half-cell (XR, a ``delay_cell`` with one input at VDD) carries a
+  full tail current. OTA XA1 drives VPG until the replica's low output equals
+  the filtered reference. VPG is decoupled to VDD by a MOS capacitor (XCPG).
+- VCTRL is divided by about 3.3 (XRD1, XRD2) and converted to a current by
+  OTA XA3 and the degenerated NMOS XMV, to which XMO adds an offset, so that
+  the ring runs at VCTRL = 0.1 V. The sum is mirrored by XMPS and XMPT into
+  the tail reference XMT (half a ring tail).
+- OTA XA2 drives VBN until the drain of XMT equals the replica tail voltage,
+  so that the reference and every ring tail share VGS and VDS. The replica
+  tail voltage falls as VBN rises, through the replica loop, which makes a
+  positive path through the second input of XA2. That input is therefore
+  taken through a low-pass filter (XRT, XCT) well below both loops' unity
+  gain, and a Miller capacitor (XCC) from TREF to VBN sets the tail loop's
+  dominant pole. VBN is decoupled to VSS (XCBN).
+- The filter resistors XRG and XRF are bypassed by XBN and XBP while HOLD is
+  high. HOLD follows VDD up at power-on through its capacitor (XCH) and is
+  pulled low by XMD on every pulse of a copy of phase 0 (CK), so the bypass
+  is released once the ring runs and closes again if it stops.
+
+The tail is a single device, because a cascode does not fit under the pair
+at 1.08 V ("blotile architecture", section 1.2).
+
+1.2 Converters, gates and drivers
+---------------------------------
+
+``cml2cmos`` converts one ring cell's output to full swing in both
+polarities. Two equal mirror-load amplifiers with crossed inputs share one
+tail, biased from VBN so that its current follows the ring's, and each
+drives an inverter skewed high, because the amplifier output swings from
+about VDD - VGS to VDD. Q and QN therefore come through identical paths.
+
+Phase k is made by ``xor2`` from the converted input and output of ring cell
+k. Each gate takes the complement of its first input, so it gives XNOR, and
+a chain of ``inv_buf``, ``inv_pre`` and ``inv_drive`` inverts it into a pulse
+of one cell delay. The pulses after rising and falling ring edges take
+mirrored paths through the gate and the same converter polarities, so they
+have equal widths. The chain is skewed so that the phase falls faster than
+it rises, which leaves a gap between adjacent phases. ``xor2`` is drawn with
+PMOS of 4 um, because with 2 um the slow rise of the XNOR widened every pulse.
+
+The device instances of the block's schematic are counted in the following
+table.
+
+=============  ======  ========  =========================================
+Part           MOSFET  Passive   Content
+=============  ======  ========  =========================================
+vco            88      28        ring, replica, three OTAs, bias, bypass
+xor_bank       218     0         8 converters, 8 gates, 8 chains, CK buffer
+filter_core    8       18        switches, resistor, capacitors
+npath_bpf      314     46
+=============  ======  ========  =========================================
+
+
+2. Benches
+==========
+
+Each clocked bench tunes to its Fo with the block ``benches/tune.ctl``. It
+starts from the VCTRL table ``benches/vco_table.inc`` of the corner, which
+``char/vco.tcl`` writes from bench ``tuning``, times phase 0 over 50 periods
+after a settle of 150 ns, and makes at most two corrections (the table slope,
+then a secant, with a bisection where the slope is flat or falling or the
+step leaves 0.1 V to 1.0 V). It prints the control it used and the remaining
+tuning error. Every run starts from the operating point with the ring kicked
+into its fundamental mode and the start-up bypass released. The waveforms go
+to ``measure/clock_post.tcl``, which prints the figures. The benches are
+listed in the following table.
+
+=========  ===================================================  ==============
+Bench      Method                                               Simulated
+=========  ===================================================  ==============
+tuning     VCTRL from 0.1 V to 1.0 V in ten steps, each timed   1,140 ns
+           over its last five periods
+phases     tuned, gap, width, width spread and 20-80% edges     150 ns plus 60
+           of all eight phases                                  periods
+current    tuned, VDD current over whole periods, a 10 mV tone  150 ns plus 60
+           at Fo + 3 MHz on VIN                                 periods
+startup    VDD ramps at 0.1 V and 1.0 V and a third-mode        3 x 1,000 ns
+           seeded start at 0.1 V, each 1,000 ns after the ramp  and 2 ramps
+pushing    tuned, VDD stepped by +60 mV, back and -60 mV, each  4 x (150 ns
+           level settled for 150 ns and timed over 55 periods   plus 55 periods)
+=========  ===================================================  ==============
+
+The ramps start from zero everywhere, where the ring is exactly balanced, so
+cell 0 is seeded with 0.5 mV. A start counts as settled only where the mean
+periods of two windows of 100 ns, 300 ns apart, agree within 0.1%.
