@@ -67,13 +67,13 @@ while case le 3
   let stop = stop_cs
   tran 50p $&stop 0 50p
 
-  echo "vdd $&vdd_cs" > startup_$name.plan
-  echo "ramp_end $&ramp_end" >> startup_$name.plan
-  echo "stop $&stop" >> startup_$name.plan
+  echo "vdd $&vdd_cs" > startup_{$name}.plan
+  echo "ramp_end $&ramp_end" >> startup_{$name}.plan
+  echo "stop $&stop" >> startup_{$name}.plan
   set wr_vecnames
   set wr_singlescale
   option numdgt=12
-  wrdata startup_$name.dat v(xdut.r0p) v(xdut.r0n) v(xdut.g0) v(xdut.g1) v(xdut.g2) v(xdut.g3) v(xdut.g4) v(xdut.g5) v(xdut.g6) v(xdut.g7)
+  wrdata startup_{$name}.dat v(xdut.r0p) v(xdut.r0n) v(xdut.g0) v(xdut.g1) v(xdut.g2) v(xdut.g3) v(xdut.g4) v(xdut.g5) v(xdut.g6) v(xdut.g7)
   let case = case + 1
 end
 .endc

@@ -109,3 +109,34 @@ pushing    tuned, VDD stepped by +60 mV, back and -60 mV, each  4 x (150 ns
 The ramps start from zero everywhere, where the ring is exactly balanced, so
 cell 0 is seeded with 0.5 mV. A start counts as settled only where the mean
 periods of two windows of 100 ns, 300 ns apart, agree within 0.1%.
+
+
+3. Figures on the schematic
+===========================
+
+The figures below come from the CI signoff run of commit 0fefb1d on a clean
+clone (``.ci/run``), on the schematic of ``npath_bpf``. They are listed in
+the following table.
+
+==================  =========  =========  =========  =============
+Figure              tt         ss_hot     ff_cold    Row
+==================  =========  =========  =========  =============
+Fo at 0.1 V (MHz)   262.48     247.67     0          <= 300
+Fo at 1.0 V (MHz)   706.95     512.43     905.21     >= 500
+Monotonic           1          1          0          = 1
+Pushing, 300 MHz    100 %      0.80 %     0.70 % *   <= 1 %
+Pushing, 500 MHz    0.86 %     5.40 %     100 %      <= 1 %
+Gap, 300 MHz (ps)   149.2      -19.6      24.7 *     >= 0
+Gap, 500 MHz (ps)   -15.0      -108.0     155.9      >= 0
+Current, 500 MHz    3.67 mA    4.18 mA    3.37 mA    <= 6 mA
+Edge, 500 MHz (ps)  52.1       62.3       41.0
+Width spread, 500   0.39 %     0.15 %     1.20 %
+==================  =========  =========  =========  =============
+
+At ff_cold the ring starts late and with its phases out of order at VCTRL
+of 0.3 V and below, so the tuning reaches no Fo under 553 MHz there, and the
+figures marked * were taken on a clock left at 704 MHz. A pushing figure of
+100 % is a supply level at which phase 0 could not be timed. The start-up
+figures of that run are void, because the deck wrote its files under a
+wrong name, which was mended afterwards and not run again. Every figure that
+misses its row is listed in ``signoff/pending``.

@@ -222,15 +222,14 @@ signoff run printed them, are given in the following table.
 Cell        Size (um)       Area (um2)   Wiring (fF)
 ==========  ==============  ===========  ===========
 delay_cell  27.28 x 21.40   583.79       35.00
-xor2        see below       see below    see below
+xor2        ..              23.9486      2.877
 inv_buf     1.50 x 5.90     8.895        1.168
 ptap_ring   2.01 x 2.76     5.8374       0.632
 nwell_ring  2.99 x 3.74     11.183       0.912
 ==========  ==============  ===========  ===========
 
-The xor2 row was measured at -wp 2.0. The cell at -wp 4.0 is the same
-layout as the case xor_wide of section 6 with -wn 1.0, and its own figures
-are printed by the signoff run of CI.
+The xor2 row comes from the CI signoff run of commit 0fefb1d, with the cell
+at -wp 4.0. Its size was not printed by that run.
 
 Of the delay cell's wiring, OUTN carries 9.9 fF and OUTP 9.1 fF, mostly to
 TAIL, VDD and VSS. Each output line crosses the tail on Metal3 on its way to
