@@ -302,9 +302,10 @@ copy's ``signoff/npath_bpf.toml``, the study configuration
 ``signoff/pushing_study.toml``, and the scripts ``study/opdeck.py``
 (operating points), ``study/loopgain.py`` (loop-gain decks),
 ``study/ripple_fm.py`` (ripple deviation) and ``study/windows.py`` (spread
-of single periods in the pushing windows). The commands were as follows::
+of single periods in the pushing windows). In the commands below, SCRATCH
+stands for the root of that copy::
 
-    cd /tmp/study/main
+    cd $SCRATCH
     PDK=ihp-sg13g2 signoff sim signoff/npath_bpf.toml pushing --corner tt,ss_hot \
         --at fo_mhz=500 --samples 0 -j 4 --out build/study/base
     cd build/study/op
@@ -312,7 +313,7 @@ of single periods in the pushing windows). The commands were as follows::
     PDK=ihp-sg13g2 ngspice -b op_tt.sp
     python3 ../../../study/opdeck.py ss_hot 0.89651 1.14 op_ss_hot.sp
     PDK=ihp-sg13g2 ngspice -b op_ss_hot.sp
-    cd /tmp/study/main
+    cd $SCRATCH
     PDK=ihp-sg13g2 signoff sim signoff/npath_bpf.toml pushing_notail \
         pushing_noreplica pushing_idealiref pushing_nodecap --corner tt,ss_hot \
         --at fo_mhz=500 --samples 0 -j 4 --out build/study/variants
@@ -323,12 +324,12 @@ of single periods in the pushing windows). The commands were as follows::
         ../base/netlists/npath_bpf.schematic.spice ss_hot 0.89651 .
     PDK=ihp-sg13g2 ngspice -b loop_replica_tt.sp        # and loop_tail_tt.sp,
                                                         # loop_*_ss_hot.sp
-    cd /tmp/study/main/build/study/op                   # supply levels, section 3.2
+    cd $SCRATCH/build/study/op                       # supply levels, section 3.2
     python3 ../../../study/opdeck.py tt 0.48211 VDD hr_tt_VDD.sp
     PDK=ihp-sg13g2 ngspice -b hr_tt_VDD.sp              # VDD 1.14, 1.20, 1.26
     python3 ../../../study/opdeck.py ss_hot 0.89651 VDD hr_ss_hot_VDD.sp
     PDK=ihp-sg13g2 ngspice -b hr_ss_hot_VDD.sp          # VDD 1.08, 1.14, 1.20
-    cd /tmp/study/main
+    cd $SCRATCH
     PDK=ihp-sg13g2 signoff sim signoff/pushing_study.toml pushing pushing_notail \
         pushing_nodecap --corner ss_cold --at fo_mhz=500 --samples 0 -j 4 \
         --out build/study/cold1                         # no operating point, stopped
@@ -348,7 +349,7 @@ of single periods in the pushing windows). The commands were as follows::
     cd build/study/op
     python3 ../../../study/opdeck.py ss_cold 0.43448 VDD op_ss_cold_VDD.sp
     PDK=ihp-sg13g2 ngspice -b op_ss_cold_VDD.sp         # VDD 1.08, 1.14, 1.20
-    cd /tmp/study/main
+    cd $SCRATCH
     PDK=ihp-sg13g2 signoff sim signoff/pushing_study.toml pushing_split_noreplica \
         pushing_split_idealiref --corner ss_cold --at fo_mhz=500 --samples 0 \
         -j 4 --out build/study/cold5                    # noreplica: ring did not
@@ -357,7 +358,7 @@ of single periods in the pushing windows). The commands were as follows::
     python3 ../../../study/loopgain.py ../../../schematic/vco.spice \
         ../base/netlists/npath_bpf.schematic.spice ss_cold 0.43448 .
     PDK=ihp-sg13g2 ngspice -b loop_replica_ss_cold.sp   # and loop_tail_ss_cold.sp
-    cd /tmp/study/main
+    cd $SCRATCH
     PDK=ihp-sg13g2 signoff sim signoff/pushing_study.toml pushing_split_noreplica \
         --corner ss_cold --at fo_mhz=500 --samples 0 -j 4 --out build/study/cold6
                                                         # with the kick, tuning
