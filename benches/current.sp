@@ -4,18 +4,22 @@
 * Settings
 * ------------------------------------------------------------------------------
 
-* Defaults for runs outside signoff, which repeats its parameters after the
-* deck. The ring starts kicked into its fundamental mode with the start-up
-* bypass released, and the bias settles from its operating point.
+* benches/clocked.tcl runs this deck. It adds the cells, the start (a settled
+* state or the kick) and the parameters of the corner after the deck.
 .param fo_mhz   = 500
-.param settle   = 150n
-.param periods  = 60
+.param settle   = 20n
+.param periods  = 20
+.param start_v  = 0
+.param runs     = 2
 
-.csparam vdd_cs    = {vdd}
-.csparam fo_target = {fo_mhz}
-.csparam tune_from = {settle}
-.csparam tune_to   = {settle + periods * 1e-6 / fo_mhz}
-.csparam tune_stop = {settle + periods * 1e-6 / fo_mhz}
+.csparam vdd_cs         = {vdd}
+.csparam fo_target      = {fo_mhz}
+.csparam tune_from      = {settle}
+.csparam tune_to        = {settle + (periods + 1) * 1e-6 / fo_mhz}
+.csparam tune_stop      = {settle + (periods + 1) * 1e-6 / fo_mhz}
+.csparam tune_periods   = {periods}
+.csparam tune_runs_most = {runs}
+.csparam tune_start_v   = {start_v}
 
 * ------------------------------------------------------------------------------
 * Block and sources
@@ -30,12 +34,6 @@ Vcm    cm 0 0.30
 Vtone  cm2 cm dc 0 sin(0 10m {fo_mhz * 1e6 + 3e6})
 Cload  vout 0 100f
 Btemp  tsense 0 V=temper
-
-.ic v(xdut.r0p)={vdd - 0.0000} v(xdut.r0n)={vdd - 0.5000} v(xdut.r1p)={vdd - 0.0190} v(xdut.r1n)={vdd - 0.4810}
-+   v(xdut.r2p)={vdd - 0.0732} v(xdut.r2n)={vdd - 0.4268} v(xdut.r3p)={vdd - 0.1543} v(xdut.r3n)={vdd - 0.3457}
-+   v(xdut.r4p)={vdd - 0.2500} v(xdut.r4n)={vdd - 0.2500} v(xdut.r5p)={vdd - 0.3457} v(xdut.r5n)={vdd - 0.1543}
-+   v(xdut.r6p)={vdd - 0.4268} v(xdut.r6n)={vdd - 0.0732} v(xdut.r7p)={vdd - 0.4810} v(xdut.r7n)={vdd - 0.0190}
-+   v(xdut.xvco.hold)=0 v(xdut.xvco.holdn)={vdd}
 
 .include vco_table.inc
 .include tune.ctl

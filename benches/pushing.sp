@@ -4,32 +4,39 @@
 * Settings
 * ------------------------------------------------------------------------------
 
-* Defaults for runs outside signoff, which repeats its parameters after the
-* deck. Each supply level is held for a settle and a window of 55 periods,
-* nominal first, then 60 mV above, back to nominal and 60 mV below.
-.param fo_mhz  = 500
-.param settle  = 150n
-.param periods = 55
-.param step    = 60m
-.param edge    = 1n
+* benches/clocked.tcl runs this deck. It adds the cells, the start (a settled
+* state or the kick) and the parameters of the corner after the deck. Each
+* supply level is held for its settle and a window, nominal first, then
+* 60 mV above, back to nominal and 60 mV below. The settle of a stepped
+* level is four time constants of the slowest loop at the worst corner.
+.param fo_mhz   = 500
+.param settle   = 20n
+.param hold     = 200n
+.param periods  = 20
+.param start_v  = 0
+.param runs     = 2
+.param step     = 60m
+.param edge     = 1n
 
-.param window  = {periods * 1e-6 / fo_mhz}
-.param level   = {settle + window}
-.param t1      = {level}
-.param t2      = {t1 + level}
-.param t3      = {t2 + level}
-.param t4      = {t3 + level}
+.param window   = {(periods + 1) * 1e-6 / fo_mhz}
+.param t1       = {settle + window}
+.param t2       = {t1 + hold + window}
+.param t3       = {t2 + hold + window}
+.param t4       = {t3 + hold + window}
 
-.csparam vdd_cs    = {vdd}
-.csparam fo_target = {fo_mhz}
-.csparam tune_from = {settle}
-.csparam tune_to   = {t1}
-.csparam tune_stop = {t4}
-.csparam t1_cs     = {t1}
-.csparam t2_cs     = {t2}
-.csparam t3_cs     = {t3}
-.csparam t4_cs     = {t4}
-.csparam settle_cs = {settle}
+.csparam vdd_cs         = {vdd}
+.csparam fo_target      = {fo_mhz}
+.csparam tune_from      = {settle}
+.csparam tune_to        = {t1}
+.csparam tune_stop      = {t4}
+.csparam tune_periods   = {periods}
+.csparam tune_runs_most = {runs}
+.csparam tune_start_v   = {start_v}
+.csparam t1_cs          = {t1}
+.csparam t2_cs          = {t2}
+.csparam t3_cs          = {t3}
+.csparam t4_cs          = {t4}
+.csparam hold_cs        = {hold}
 
 * ------------------------------------------------------------------------------
 * Block and sources
@@ -45,12 +52,6 @@ Vcm    cm 0 0.30
 Cload  vout 0 100f
 Btemp  tsense 0 V=temper
 
-.ic v(xdut.r0p)={vdd - 0.0000} v(xdut.r0n)={vdd - 0.5000} v(xdut.r1p)={vdd - 0.0190} v(xdut.r1n)={vdd - 0.4810}
-+   v(xdut.r2p)={vdd - 0.0732} v(xdut.r2n)={vdd - 0.4268} v(xdut.r3p)={vdd - 0.1543} v(xdut.r3n)={vdd - 0.3457}
-+   v(xdut.r4p)={vdd - 0.2500} v(xdut.r4n)={vdd - 0.2500} v(xdut.r5p)={vdd - 0.3457} v(xdut.r5n)={vdd - 0.1543}
-+   v(xdut.r6p)={vdd - 0.4268} v(xdut.r6n)={vdd - 0.0732} v(xdut.r7p)={vdd - 0.4810} v(xdut.r7n)={vdd - 0.0190}
-+   v(xdut.xvco.hold)=0 v(xdut.xvco.holdn)={vdd}
-
 .include vco_table.inc
 .include tune.ctl
 
@@ -59,9 +60,9 @@ Btemp  tsense 0 V=temper
 * Windows of the tuned run for the measurement script
 * ------------------------------------------------------------------------------
 
-let above_from = t1_cs + settle_cs
-let back_from  = t2_cs + settle_cs
-let below_from = t3_cs + settle_cs
+let above_from = t1_cs + hold_cs
+let back_from  = t2_cs + hold_cs
+let below_from = t3_cs + hold_cs
 echo "vdd $&vdd_cs" > pushing.plan
 echo "nominal $&tune_from $&t1_cs" >> pushing.plan
 echo "above $&above_from $&t2_cs" >> pushing.plan

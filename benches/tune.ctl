@@ -1,15 +1,18 @@
 * ==============================================================================
-* tune.ctl   tunes npath_bpf to fo_mhz from the committed VCTRL table
+* tune.ctl   tunes npath_bpf to fo_mhz from a state or the VCTRL table
 * ==============================================================================
 
 * Included by the clocked benches after vco_table.inc. The deck sets Vctrl,
 * Btemp and the .csparam values vdd_cs, fo_target, tune_from and tune_to
-* (the timing window) and tune_stop (the end of the run). The run left in the current plot is the last one, and the
-* vectors vctrl_used, fo_tuned and tune_error_pct describe it.
+* (the timing window), tune_stop (the end of the run), tune_periods (the
+* least whole periods in the window), tune_runs_most and tune_start_v (the
+* first control, or 0 to take it from the table). The run left in the
+* current plot is the one nearest the target, and the vectors vctrl_used,
+* fo_tuned and tune_error_pct describe it.
 .control
 
 * ------------------------------------------------------------------------------
-* Start from the table of the corner
+* Start from the state or the table of the corner
 * ------------------------------------------------------------------------------
 
 * The operating point gives the temperature. Every vector of the search is
@@ -49,14 +52,15 @@ while k lt last
   end
   let k = k + 1
 end
+if tune_start_v gt 0
+  let vctrl_used = tune_start_v
+end
 
 * ------------------------------------------------------------------------------
-* Run, time the clock, correct at most twice
+* Run, time the clock, correct
 * ------------------------------------------------------------------------------
 
 let tune_tolerance = 0.5
-let tune_periods = 50
-let tune_least = 10
 let tune_runs = 0
 let tune_done = 0
 let v_last = 0
@@ -64,6 +68,10 @@ let f_last = 0
 let v_next = 0
 let fo_tuned = 0
 let tune_error_pct = 0
+let best_error = 1e9
+let best_v = 0
+let best_f = 0
+set best_plot = none
 while tune_done eq 0
   alter Vctrl dc = $&vctrl_used
   tran 50p $&tune_stop 0 50p
@@ -76,17 +84,25 @@ while tune_done eq 0
   let rises = up[1,n] * (1 - up[0,n - 1]) * (time[1,n] gt tune_from) * (time[1,n] lt tune_to)
   let count = mean(rises) * n
   let fo_tuned = 0
-  if count gt tune_least + 0.5
+  if count gt 2.5
     let last_rise = floor(count - 0.5)
     meas tran tune_t0 when v(xdut.g0)=$&vhalf rise=1 td=$&tune_from > /dev/null
     meas tran tune_t1 when v(xdut.g0)=$&vhalf rise=$&last_rise td=$&tune_from > /dev/null
     let fo_tuned = (last_rise - 1) / (tune_t1 - tune_t0) / 1e6
   end
   let tune_error_pct = 100 * (fo_tuned / fo_target - 1)
+  echo "tune run $&tune_runs at $&vctrl_used V: $&fo_tuned MHz"
 
-  * A clock timed over fewer than 50 periods only guides the next run.
+  * Nearest run so far. A clock timed over fewer periods than the window
+  * asks only guides the next run.
   let timed = count gt tune_periods + 0.5
-  if (abs(tune_error_pct) le tune_tolerance and timed) or tune_runs ge 3
+  if timed and abs(tune_error_pct) lt best_error
+    let best_error = abs(tune_error_pct)
+    let best_v = vctrl_used
+    let best_f = fo_tuned
+    set best_plot = $curplot
+  end
+  if (abs(tune_error_pct) le tune_tolerance and timed) or tune_runs ge tune_runs_most
     let tune_done = 1
   else
     * Secant through the last two runs, or along the table slope after the
@@ -110,6 +126,15 @@ while tune_done eq 0
     let f_last = fo_tuned
     let vctrl_used = v_next
   end
+end
+
+* The nearest timed run stays in the current plot. Where no run was timed,
+* the last one stays.
+if best_error lt 1e8
+  setplot $best_plot
+  let vctrl_used = best_v
+  let fo_tuned = best_f
+  let tune_error_pct = 100 * (fo_tuned / fo_target - 1)
 end
 
 echo "vctrl_v = $&vctrl_used"

@@ -156,20 +156,22 @@ proc clock_post::pushing {folder} {
 # Run
 # ------------------------------------------------------------------------------
 
-try {
-    if {$argc != 1 || [lindex $argv 0] ni {phases current tuning startup pushing}} {
-        error "clock: usage: clock_post.tcl phases|current|tuning|startup|pushing"
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    try {
+        if {$argc != 1 || [lindex $argv 0] ni {phases current tuning startup pushing}} {
+            error "clock: usage: clock_post.tcl phases|current|tuning|startup|pushing"
+        }
+        if {![info exists env(SIGNOFF_DIR)]} {
+            error "clock: SIGNOFF_DIR is not set"
+        }
+        set figures [clock_post::[lindex $argv 0] $env(SIGNOFF_DIR)]
+    } on error message {
+        puts stderr $message
+        exit 1
     }
-    if {![info exists env(SIGNOFF_DIR)]} {
-        error "clock: SIGNOFF_DIR is not set"
-    }
-    set figures [clock_post::[lindex $argv 0] $env(SIGNOFF_DIR)]
-} on error message {
-    puts stderr $message
-    exit 1
-}
 
-# Printed only once every figure is measured
-dict for {name value} $figures {
-    puts [format "%s = %.6g" $name $value]
+    # Printed only once every figure is measured
+    dict for {name value} $figures {
+        puts [format "%s = %.6g" $name $value]
+    }
 }

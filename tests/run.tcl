@@ -77,7 +77,13 @@ proc within {value reference tolerance} {
     expr {abs($value / $reference - 1) < $tolerance}
 }
 
+# Names given on the command line pick test files, as tune for tune.test.tcl
 set files [lsort [glob -nocomplain [file join $root tests unit *.test.tcl]]]
+if {$argc > 0} {
+    set files [lmap file $files {
+        expr {[file rootname [file rootname [file tail $file]]] in $argv ? $file : [continue]}
+    }]
+}
 if {[llength $files] == 0} {
     puts "FAIL  no test files under tests/unit"
     incr harness::failed

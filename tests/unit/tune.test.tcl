@@ -35,7 +35,7 @@ proc tune_table {typical hot cold} {
 # The printed vctrl_v, tune_error_pct and tune_runs of one run of the ring
 # with the frequency law in MHz of v(ctl), tuned to target MHz. The timing
 # window is periods of the target long.
-proc tune_run {name law target table {temp 27} {periods 60}} {
+proc tune_run {name law target table {temp 27} {periods 60} {runs 3} {start 0}} {
     global root tune_dir tune_cases
     set folder [file join $tune_dir $name]
     file delete -force $folder
@@ -46,7 +46,8 @@ proc tune_run {name law target table {temp 27} {periods 60}} {
     set deck [read $channel]
     close $channel
     set channel [open [file join $folder ring.sp] w]
-    puts -nonewline $channel [string map [list @LAW@ $law @TARGET@ $target @TEMP@ $temp @PERIODS@ $periods] $deck]
+    puts -nonewline $channel [string map [list @LAW@ $law @TARGET@ $target @TEMP@ $temp @PERIODS@ $periods \
+        @RUNS@ $runs @START@ $start] $deck]
     close $channel
     set channel [open [file join $folder table.inc] w]
     puts -nonewline $channel $table
@@ -65,6 +66,10 @@ proc tune_run {name law target table {temp 27} {periods 60}} {
             error "no $name in the ngspice output"
         }
         dict set figures $name $value
+    }
+    foreach {- run vctrl fo} [regexp -all -line -inline {^tune run (\d+) at (\S+) V: (\S+) MHz$} $log] {
+        dict set figures run${run}_v $vctrl
+        dict set figures run${run}_mhz $fo
     }
     return $figures
 }
@@ -97,7 +102,7 @@ check  tune_table_off {
         [tune_near $figures vctrl_v 0.5 0.005] [tune_near $figures vctrl_v [expr {($fo - 1000) / 2000}] 2.5e-4]
 } {1 1 1 1}
 
-# The window of 55 periods of benches/pushing.sp. A table 12 % high starts
+# A window of 55 periods. A table 12 % high starts
 # the ring 10.7 % slow, and the two corrections reach the target from there.
 check  tune_slow_start {
     set figures [tune_run slow_start $tune_linear 2000 \
@@ -131,8 +136,9 @@ check  tune_flat {
 # towards 1.0 V.
 check  tune_flat_bisects {
     set figures [tune_run flat_bisects 1800 2000 [tune_table $tune_exact $tune_exact $tune_exact]]
-    tune_near $figures vctrl_v 0.8 5e-4
-} 1
+    list [tune_near $figures run2_v 0.6 5e-4] [tune_near $figures run3_v 0.8 5e-4] \
+        [tune_near $figures tune_error_pct -10 0.05]
+} {1 1 1}
 
 # 1810 MHz at 0.5 V and 1811.9 MHz at 0.595 V, a slope of 20 MHz/V that
 # throws the secant far out of range, so the last step bisects to 0.7975 V
@@ -144,13 +150,38 @@ check  tune_nearly_flat {
 } {3 1 1}
 
 # 2200 MHz at the table's 0.4 V, and 2600 MHz at 0.2 V along the table
-# slope. The falling secant bisects from 0.2 V towards 0.1 V.
+# slope. The falling secant bisects from 0.2 V towards 0.1 V, where the ring
+# runs at 2700 MHz, so the first run is the nearest and is kept.
 check  tune_falling {
     set figures [tune_run falling {3000 - 2000 * v(ctl)} 1800 \
         [tune_table $tune_exact $tune_exact $tune_exact]]
-    list [dict get $figures tune_runs] [tune_near $figures vctrl_v 0.15 5e-4] \
-        [tune_near $figures tune_error_pct 50 0.05]
-} {3 1 1}
+    list [dict get $figures tune_runs] [tune_near $figures run3_v 0.15 5e-4] \
+        [tune_near $figures vctrl_v 0.4 5e-4] [tune_near $figures tune_error_pct 22.222 0.05]
+} {3 1 1 1}
+
+# ------------------------------------------------------------------------------
+# Start from a state's control
+# ------------------------------------------------------------------------------
+
+# The state's control gives 0.45 % above the target, inside the tolerance of
+# 0.5 %, and 0.55 % just past it, where one secant step along the table
+# slope reaches the target.
+foreach {name error runs} {inside 0.45 1 past 0.55 2} {
+    check tune_state_$name {
+        set start [expr {(2000 * (1 + $error / 100.0) - 1000) / 2000}]
+        set figures [tune_run state_$name $tune_linear 2000 \
+            [tune_table $tune_exact $tune_exact $tune_exact] 27 20 2 $start]
+        list [dict get $figures tune_runs] [tune_near $figures run1_v $start 1e-6] \
+            [tune_near $figures tune_error_pct [expr {$runs == 1 ? $error : 0}] 0.02]
+    } [list $runs 1 1]
+}
+
+# A mismatch sample runs once at the state's control, 3 % off or not.
+check  tune_state_once {
+    set figures [tune_run state_once $tune_linear 2000 \
+        [tune_table $tune_exact $tune_exact $tune_exact] 27 20 1 0.53]
+    list [dict get $figures tune_runs] [tune_near $figures tune_error_pct 3 0.02]
+} {1 1}
 
 # The ring reaches 3000 MHz at 1.0 V and the target is 3200 MHz.
 check  tune_above_range {

@@ -10,11 +10,14 @@
 .param settle  = 5n
 .param periods = @PERIODS@
 
-.csparam vdd_cs    = 1.2
-.csparam fo_target = {fo_mhz}
-.csparam tune_from = {settle}
-.csparam tune_to   = {settle + periods * 1e-6 / fo_mhz}
-.csparam tune_stop = {settle + periods * 1e-6 / fo_mhz}
+.csparam vdd_cs         = 1.2
+.csparam fo_target      = {fo_mhz}
+.csparam tune_from      = {settle}
+.csparam tune_to        = {settle + (periods + 1) * 1e-6 / fo_mhz}
+.csparam tune_stop      = {settle + (periods + 1) * 1e-6 / fo_mhz}
+.csparam tune_periods   = {periods}
+.csparam tune_runs_most = @RUNS@
+.csparam tune_start_v   = @START@
 
 * ------------------------------------------------------------------------------
 * Ring
