@@ -16,6 +16,7 @@
 .csparam fo_target      = {fo_mhz}
 .csparam tune_from      = {settle}
 .csparam tune_to        = {settle + (periods + 1) * 1e-6 / fo_mhz}
+.csparam tune_search    = {settle + (periods + 1) * 1e-6 / fo_mhz}
 .csparam tune_stop      = {settle + (periods + 1) * 1e-6 / fo_mhz}
 .csparam tune_periods   = {periods}
 .csparam tune_runs_most = {runs}

@@ -28,6 +28,7 @@
 .csparam fo_target      = {fo_mhz}
 .csparam tune_from      = {settle}
 .csparam tune_to        = {t1}
+.csparam tune_search    = {t1}
 .csparam tune_stop      = {t4}
 .csparam tune_periods   = {periods}
 .csparam tune_runs_most = {runs}

@@ -5,20 +5,24 @@
 * ------------------------------------------------------------------------------
 
 * The ring starts kicked into its fundamental mode with the start-up bypass
-* released and is tuned from the VCTRL table. The nearest run settles long
-* enough for the bias filters, and its last time point is the state.
+* released and is tuned from the VCTRL table, or run once at start_v. The
+* bias starts from its operating point at the supply of the run, where the
+* slow filter of the swing reference already holds its final value, and the
+* last time point of the nearest run is the state.
 .param fo_mhz   = 500
 .param settle   = 400n
 .param periods  = 50
+.param start_v  = 0
 
 .csparam vdd_cs         = {vdd}
 .csparam fo_target      = {fo_mhz}
 .csparam tune_from      = {settle}
 .csparam tune_to        = {settle + (periods + 1) * 1e-6 / fo_mhz}
+.csparam tune_search    = {settle + (periods + 1) * 1e-6 / fo_mhz}
 .csparam tune_stop      = {settle + (periods + 1) * 1e-6 / fo_mhz}
 .csparam tune_periods   = {periods}
-.csparam tune_runs_most = 3
-.csparam tune_start_v   = 0
+.csparam tune_runs_most = {start_v > 0 ? 1 : 3}
+.csparam tune_start_v   = {start_v}
 
 * ------------------------------------------------------------------------------
 * Block and sources

@@ -4,11 +4,12 @@
 
 * Included by the clocked benches after vco_table.inc. The deck sets Vctrl,
 * Btemp and the .csparam values vdd_cs, fo_target, tune_from and tune_to
-* (the timing window), tune_stop (the end of the run), tune_periods (the
-* least whole periods in the window), tune_runs_most and tune_start_v (the
-* first control, or 0 to take it from the table). The run left in the
-* current plot is the one nearest the target, and the vectors vctrl_used,
-* fo_tuned and tune_error_pct describe it.
+* (the timing window), tune_search (the end of each tuning run), tune_stop
+* (the end of the whole run), tune_periods (the least whole periods in the
+* window), tune_runs_most and tune_start_v (the first control, or 0 to take
+* it from the table). The run left in the current plot is the one nearest
+* the target, run on to tune_stop where the tuning runs end earlier, and the
+* vectors vctrl_used, fo_tuned and tune_error_pct describe it.
 .control
 
 * ------------------------------------------------------------------------------
@@ -74,7 +75,7 @@ let best_f = 0
 set best_plot = none
 while tune_done eq 0
   alter Vctrl dc = $&vctrl_used
-  tran 50p $&tune_stop 0 50p
+  tran 50p $&tune_search 0 50p
   let tune_runs = tune_runs + 1
 
   * Rising crossings of phase 0 inside the timing window, counted on the
@@ -135,6 +136,10 @@ if best_error lt 1e8
   let vctrl_used = best_v
   let fo_tuned = best_f
   let tune_error_pct = 100 * (fo_tuned / fo_target - 1)
+end
+if tune_search lt tune_stop
+  alter Vctrl dc = $&vctrl_used
+  tran 50p $&tune_stop 0 50p
 end
 
 echo "vctrl_v = $&vctrl_used"

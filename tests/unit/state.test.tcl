@@ -73,7 +73,7 @@ foreach path [lsort [glob [file join $root schematic *.spice]]] {
     append state_schematic [state_text $path] \n
 }
 set state_committed [lsort [glob -nocomplain [file join $root benches state *.ic]]]
-check  state_committed_count {llength $state_committed} 9
+check  state_committed_count {llength $state_committed} 21
 foreach path $state_committed {
     check state_committed_[file rootname [file tail $path]] {
         state::usable [state::read $path] $state_schematic
@@ -86,22 +86,23 @@ foreach path $state_committed {
 
 set state_voltages [dict create xdut.ck 1.2 xdut.g0 0 xdut.x1.mid 0.25 xdut.x2.mid 0.125 \
     xdut.xfc.x 0.3]
-set state_figures  [dict create vctrl 0.48 fo_mhz 500.1 time 3.2e-07]
-set state_good [state::text tt 500 $state_figures [state::fingerprint $state_small] \
+set state_figures  [dict create vdd 1.2 vctrl 0.48 fo_mhz 500.1 time 3.2e-07]
+set state_good [state::text tt_500 "state of a test" $state_figures [state::fingerprint $state_small] \
     $state_voltages $state_nodes "a test"]
 
 check  state_round_trip {
     set state [state::read [state_write good.ic $state_good]]
-    list [dict get $state vctrl] [dict get $state fo_mhz] [dict keys [dict get $state nodes]] \
-        [dict get $state nodes xdut.x2.mid] [state::usable $state $state_small]
-} [list 0.48 500.1 $state_nodes 0.125 1]
+    list [dict get $state vdd] [dict get $state vctrl] [dict get $state fo_mhz] \
+        [dict keys [dict get $state nodes]] [dict get $state nodes xdut.x2.mid] \
+        [state::usable $state $state_small]
+} [list 1.2 0.48 500.1 $state_nodes 0.125 1]
 
 fails  state_text_no_voltage {
-    state::text tt 500 $state_figures 0 [dict remove $state_voltages xdut.g0] $state_nodes "a test"
-} {NONE} {state: the run at tt and 500 MHz has no voltage of node xdut.g0}
+    state::text tt_500 test $state_figures 0 [dict remove $state_voltages xdut.g0] $state_nodes "a test"
+} {NONE} {state: the run of state tt_500 has no voltage of node xdut.g0}
 fails  state_text_no_figure {
-    state::text tt 500 [dict remove $state_figures time] 0 $state_voltages $state_nodes "a test"
-} {NONE} {state: no time for the state at tt and 500 MHz}
+    state::text tt_500 test [dict remove $state_figures time] 0 $state_voltages $state_nodes "a test"
+} {NONE} {state: no time for the state tt_500}
 
 fails  state_read_missing {state::read [file join $state_dir none.ic]} {NONE} {state: no state file none.ic}
 fails  state_read_garbled {

@@ -35,7 +35,7 @@ proc tune_table {typical hot cold} {
 # The printed vctrl_v, tune_error_pct and tune_runs of one run of the ring
 # with the frequency law in MHz of v(ctl), tuned to target MHz. The timing
 # window is periods of the target long.
-proc tune_run {name law target table {temp 27} {periods 60} {runs 3} {start 0}} {
+proc tune_run {name law target table {temp 27} {periods 60} {runs 3} {start 0} {tail 0}} {
     global root tune_dir tune_cases
     set folder [file join $tune_dir $name]
     file delete -force $folder
@@ -47,7 +47,7 @@ proc tune_run {name law target table {temp 27} {periods 60} {runs 3} {start 0}} 
     close $channel
     set channel [open [file join $folder ring.sp] w]
     puts -nonewline $channel [string map [list @LAW@ $law @TARGET@ $target @TEMP@ $temp @PERIODS@ $periods \
-        @RUNS@ $runs @START@ $start] $deck]
+        @RUNS@ $runs @START@ $start @TAIL@ $tail] $deck]
     close $channel
     set channel [open [file join $folder table.inc] w]
     puts -nonewline $channel $table
@@ -61,7 +61,7 @@ proc tune_run {name law target table {temp 27} {periods 60} {runs 3} {start 0}} 
         error "ngspice: [string trim $line]"
     }
     set figures [dict create]
-    foreach name {vctrl_v tune_error_pct tune_runs} {
+    foreach name {vctrl_v tune_error_pct tune_runs run_end} {
         if {![regexp -line "^$name = (\\S+)\$" $log - value] || ![string is double -strict $value]} {
             error "no $name in the ngspice output"
         }
@@ -175,6 +175,15 @@ foreach {name error runs} {inside 0.45 1 past 0.55 2} {
             [tune_near $figures tune_error_pct [expr {$runs == 1 ? $error : 0}] 0.02]
     } [list $runs 1 1]
 }
+
+# Tuning runs that end with the window, as those of the pushing bench, are
+# followed by one run of the whole length at the kept control.
+check  tune_state_tail {
+    set figures [tune_run state_tail $tune_linear 2000 \
+        [tune_table $tune_exact $tune_exact $tune_exact] 27 20 2 0.5055 100e-9]
+    list [dict get $figures tune_runs] [tune_near $figures tune_error_pct 0 0.02] \
+        [tune_near $figures run_end [expr {5e-9 + 21 / 2000e6 + 100e-9}] 1e-12]
+} {2 1 1}
 
 # A mismatch sample runs once at the state's control, 3 % off or not.
 check  tune_state_once {

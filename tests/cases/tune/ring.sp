@@ -14,7 +14,8 @@
 .csparam fo_target      = {fo_mhz}
 .csparam tune_from      = {settle}
 .csparam tune_to        = {settle + (periods + 1) * 1e-6 / fo_mhz}
-.csparam tune_stop      = {settle + (periods + 1) * 1e-6 / fo_mhz}
+.csparam tune_search    = {settle + (periods + 1) * 1e-6 / fo_mhz}
+.csparam tune_stop      = {settle + (periods + 1) * 1e-6 / fo_mhz + @TAIL@}
 .csparam tune_periods   = {periods}
 .csparam tune_runs_most = @RUNS@
 .csparam tune_start_v   = @START@
@@ -44,4 +45,9 @@ set num_threads=1
 
 .include table.inc
 .include tune.ctl
+
+.control
+let run_end = time[length(time) - 1]
+echo "run_end = $&run_end"
+.endc
 .end
