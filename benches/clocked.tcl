@@ -21,6 +21,9 @@ namespace eval clocked {
     variable runs_state 2
     variable runs_kick  3
 
+    # Supply step of the pushing levels
+    variable level_step 0.06
+
     # A sample further than this from its Fo fails its row.
     variable sample_error_pct 2.0
 
@@ -32,27 +35,44 @@ namespace eval clocked {
 # Start and deck
 # ------------------------------------------------------------------------------
 
+# The state of a run, or {} where there is none or it is refused: made from
+# another netlist, at another supply, or at another control where one is
+# asked
+proc clocked::state_of {state_path netlist vdd {vctrl {}}} {
+    if {![file exists $state_path]} {
+        return {}
+    }
+    set state [state::read $state_path]
+    if {![state::usable $state $netlist] || abs([dict get $state vdd] - $vdd) > 1e-6} {
+        return {}
+    }
+    if {$vctrl ne "" && abs([dict get $state vctrl] - $vctrl) > 1e-9} {
+        return {}
+    }
+    return $state
+}
+
+proc clocked::ic_lines {state} {
+    set lines {}
+    dict for {node value} [dict get $state nodes] {
+        lappend lines ".ic v($node)=$value"
+    }
+    join $lines \n
+}
+
 # Start of one run: {state_used ic_text start_v settle runs}
-proc clocked::start {state_path netlist sample} {
+proc clocked::start {state_path netlist sample vdd} {
     variable settle_state
     variable settle_sample
     variable settle_kick
     variable runs_state
     variable runs_kick
     global root
-    set usable 0
-    if {[file exists $state_path]} {
-        set state [state::read $state_path]
-        set usable [state::usable $state $netlist]
-    }
-    if {$usable} {
-        set lines {}
-        dict for {node value} [dict get $state nodes] {
-            lappend lines ".ic v($node)=$value"
-        }
+    set state [state_of $state_path $netlist $vdd]
+    if {$state ne ""} {
         set settle [expr {$sample ? $settle_sample : $settle_state}]
         set runs   [expr {$sample ? 1 : $runs_state}]
-        return [list 1 [join $lines \n] [dict get $state vctrl] $settle $runs]
+        return [list 1 [ic_lines $state] [dict get $state vctrl] $settle $runs]
     }
     set channel [open [file join $root benches kick.ic]]
     set kick [read $channel]
@@ -111,16 +131,40 @@ proc clocked::run {kind} {
     set folder  $env(SIGNOFF_DIR)
     set corner  $env(SIGNOFF_CORNER)
     set fo_mhz  $env(SIGNOFF_FO_MHZ)
+    set vdd     $env(SIGNOFF_VDD)
     set sample  [expr {[info exists env(SIGNOFF_SEED)] && $env(SIGNOFF_SEED) ne ""}]
 
     set channel [open $env(SIGNOFF_NETLIST)]
     set netlist [read $channel]
     close $channel
     set state_path [file join $root benches state ${corner}_$fo_mhz.ic]
-    lassign [start $state_path $netlist $sample] used ic start_v settle runs
+    if {$kind eq "pushing" && !$sample} {
+        set levels [levels $state_path $netlist $vdd]
+        if {$levels ne ""} {
+            return [settled_pushing $folder $levels $fo_mhz]
+        }
+    }
 
-    set parameters [dict create vdd $env(SIGNOFF_VDD) fo_mhz $fo_mhz settle $settle \
-        start_v $start_v runs $runs]
+    lassign [start $state_path $netlist $sample $vdd] used ic start_v settle runs
+    set log [simulate $kind $folder $ic [dict create vdd $vdd fo_mhz $fo_mhz settle $settle \
+        start_v $start_v runs $runs]]
+    set figures [dict merge [printed $log {vctrl_v tune_error_pct tune_runs}] \
+        [clock_post::$kind $folder]]
+    dict set figures state_used $used
+    if {$kind eq "pushing"} {
+        dict set figures levels_settled 0
+    }
+    if {$sample} {
+        set figures [sample_check $kind $figures]
+    }
+    return $figures
+}
+
+# Writes the run deck of a bench into folder, runs ngspice there and
+# returns its log
+proc clocked::simulate {kind folder ic parameters} {
+    global root env
+    file mkdir $folder
     set text [deck [file join $root benches $kind.sp] $env(SIGNOFF_HEADER) \
         $env(SIGNOFF_NETLIST) $ic $parameters]
     set channel [open [file join $folder run.sp] w]
@@ -131,24 +175,68 @@ proc clocked::run {kind} {
     }
     file copy -force [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $folder
 
+    set where "[dict get $parameters vdd] V and [dict get $parameters fo_mhz] MHz"
     set status [catch {exec sh -c "cd '$folder' && PDK=ihp-sg13g2 OMP_NUM_THREADS=1\
         ngspice -b run.sp >run.log 2>&1"} message]
     set channel [open [file join $folder run.log]]
     set log [read $channel]
     close $channel
     if {$status} {
-        error "clocked: ngspice failed at $corner and $fo_mhz MHz: $message"
+        error "clocked: ngspice failed at $where: $message"
     }
     if {[regexp -line -nocase {^.*\merror\M.*$} $log line]} {
-        error "clocked: ngspice at $corner and $fo_mhz MHz: [string trim $line]"
+        error "clocked: ngspice at $where: [string trim $line]"
     }
+    return $log
+}
 
-    set figures [dict merge [printed $log {vctrl_v tune_error_pct tune_runs}] \
-        [clock_post::$kind $folder]]
-    dict set figures state_used $used
-    if {$sample} {
-        set figures [sample_check $kind $figures]
+# ------------------------------------------------------------------------------
+# Pushing from settled supply levels
+# ------------------------------------------------------------------------------
+
+# States of the nominal supply and of the levels 60 mV above and below it,
+# all at the nominal control, or {} where any of them is missing or refused
+proc clocked::levels {state_path netlist vdd} {
+    variable level_step
+    set nominal [state_of $state_path $netlist $vdd]
+    if {$nominal eq ""} {
+        return {}
     }
+    set result [dict create nominal $nominal]
+    foreach level {above below} sign {1 -1} {
+        set path "[file rootname $state_path]_$level.ic"
+        set state [state_of $path $netlist [expr {$vdd + $sign * $level_step}] \
+            [dict get $nominal vctrl]]
+        if {$state eq ""} {
+            return {}
+        }
+        dict set result $level $state
+    }
+    return $result
+}
+
+# The bias filters settle for microseconds after a supply step, so each
+# level runs apart from its own settled state, at the nominal control and
+# without retuning.
+proc clocked::settled_pushing {folder levels fo_mhz} {
+    variable settle_state
+    set figures [dict create]
+    foreach level {nominal above below} {
+        set state [dict get $levels $level]
+        set log [simulate phases [file join $folder $level] [ic_lines $state] \
+            [dict create vdd [dict get $state vdd] fo_mhz $fo_mhz settle $settle_state \
+            start_v [dict get $state vctrl] runs 1]]
+        set printed [printed $log {vctrl_v tune_error_pct tune_runs}]
+        if {$level eq "nominal"} {
+            set figures [dict merge $figures $printed]
+        }
+        set phases [clock_post::phases [file join $folder $level]]
+        dict set figures fo_${level}_mhz [dict get $phases fo_mhz]
+    }
+    dict set figures shift_pct [clock::shift_pct [dict get $figures fo_nominal_mhz] \
+        [dict get $figures fo_above_mhz] [dict get $figures fo_below_mhz]]
+    dict set figures state_used 1
+    dict set figures levels_settled 1
     return $figures
 }
 

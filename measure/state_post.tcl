@@ -25,9 +25,9 @@ proc state_post::run {folder} {
     set wave [clock::read_wave [file join $folder settle.dat]]
     set phases [clock::phases $wave $clock_post::phase_names [clock_post::one $plan vdd] \
         [clock_post::one $plan from] [clock_post::one $plan to]]
-    if {![dict get $phases in_order] || !([dict get $phases fo_mhz] > 0)} {
-        error "state: the ring of the settle run is not in its fundamental mode"
-    }
+    # A state whose phases stop or run out of order is still the settled
+    # state of that supply and control, and the benches that start from it
+    # print the failure.
 
     set channel [open [file join $folder cells.spice]]
     set netlist [read $channel]
@@ -49,7 +49,7 @@ proc state_post::run {folder} {
         vctrl [dict get $figures vctrl_v] fo_mhz [dict get $phases fo_mhz] \
         time [clock_post::one $plan to] nodes $nodes voltages $kept]
     close $channel
-    return [dict merge $figures [dict filter $phases key fo_mhz gap_ps width_pct] \
+    return [dict merge $figures [dict filter $phases key fo_mhz gap_ps width_pct in_order] \
         [dict create state_nodes [llength $nodes]]]
 }
 

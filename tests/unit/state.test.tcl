@@ -198,23 +198,52 @@ check  state_raw_ngspice {
 # ------------------------------------------------------------------------------
 
 check  clocked_start_state {
-    lassign [clocked::start [file join $state_dir good.ic] $state_small 0] used ic start settle runs
+    lassign [clocked::start [file join $state_dir good.ic] $state_small 0 1.2] used ic start settle runs
     list $used [llength [split $ic \n]] $start $settle $runs
 } [list 1 4 0.48 $clocked::settle_state $clocked::runs_state]
 check  clocked_start_sample {
-    lrange [clocked::start [file join $state_dir good.ic] $state_small 1] 2 end
+    lrange [clocked::start [file join $state_dir good.ic] $state_small 1 1.2] 2 end
 } [list 0.48 $clocked::settle_sample 1]
 check  clocked_start_other {
-    set start [clocked::start [file join $state_dir good.ic] [string map {w=2u w=2.5u} $state_small] 0]
+    set start [clocked::start [file join $state_dir good.ic] [string map {w=2u w=2.5u} $state_small] 0 1.2]
     list [lindex $start 0] [string match *xdut.xvco.hold* [lindex $start 1]] {*}[lrange $start 2 end]
 } [list 0 1 0 $clocked::settle_kick $clocked::runs_kick]
 check  clocked_start_none {
-    set start [clocked::start [file join $state_dir none.ic] $state_small 1]
+    set start [clocked::start [file join $state_dir none.ic] $state_small 1 1.2]
     list [lindex $start 0] [lindex $start end]
 } {0 1}
 fails  clocked_start_damaged {
-    clocked::start [file join $state_dir lacking.ic] $state_small 0
+    clocked::start [file join $state_dir lacking.ic] $state_small 0 1.2
 } {NONE} {state: the state lacks 1 nodes*}
+
+# A state of another supply is refused, as for a run at a crossing.
+check  clocked_start_supply {
+    lindex [clocked::start [file join $state_dir good.ic] $state_small 0 1.14] 0
+} 0
+
+# Pushing levels: both supplies at the nominal control, or none
+proc state_level {name vdd vctrl} {
+    global state_small state_voltages state_nodes
+    state_write $name.ic [state::text $name level [dict create vdd $vdd vctrl $vctrl fo_mhz 500 \
+        time 3e-7] [state::fingerprint $state_small] $state_voltages $state_nodes "a test"]
+}
+check  clocked_levels_found {
+    state_level good_above 1.26 0.48
+    state_level good_below 1.14 0.48
+    dict keys [clocked::levels [file join $state_dir good.ic] $state_small 1.2]
+} {nominal above below}
+check  clocked_levels_control {
+    state_level good_below 1.14 0.481
+    clocked::levels [file join $state_dir good.ic] $state_small 1.2
+} {}
+check  clocked_levels_supply {
+    state_level good_below 1.15 0.48
+    clocked::levels [file join $state_dir good.ic] $state_small 1.2
+} {}
+check  clocked_levels_missing {
+    file delete [file join $state_dir good_below.ic]
+    clocked::levels [file join $state_dir good.ic] $state_small 1.2
+} {}
 
 check  clocked_deck {
     set path [state_write bench.sp "* bench.sp   test\n.param a = 1\nX1 a b c\n.END\n* after"]
