@@ -10,10 +10,12 @@ namespace eval clocked {
     variable kinds {phases current pushing}
 
     # Settle before the timing window, from a settled state and from the
-    # kick. A mismatch sample moves the bias away from the nominal state,
-    # so it settles as long as a supply step of the pushing bench.
+    # kick. A mismatch sample moves the bias away from the nominal state, so
+    # it settles for four time constants of the tail loop (33 ns at ss_hot).
+    # The swing reference filter (about 800 ns) keeps a tail of well under a
+    # millivolt, which moves the clock but not the gaps.
     variable settle_state  20n
-    variable settle_sample 200n
+    variable settle_sample 130n
     variable settle_kick   150n
 
     # Tuning runs: the state's control and one secant step, or the table

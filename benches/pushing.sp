@@ -4,14 +4,16 @@
 * Settings
 * ------------------------------------------------------------------------------
 
-* benches/clocked.tcl runs this deck. It adds the cells, the start (a settled
-* state or the kick) and the parameters of the corner after the deck. Each
-* supply level is held for its settle and a window, nominal first, then
-* 60 mV above, back to nominal and 60 mV below. The settle of a stepped
-* level is four time constants of the slowest loop at the worst corner.
+* benches/clocked.tcl runs this deck only where the settled states of the
+* supply levels are missing or refused, as for a faulted netlist, and
+* otherwise times each level from its own state. Each supply level is held
+* for its settle and a window, nominal first, then 60 mV above, back to
+* nominal and 60 mV below. The hold covers the fast loops only (about
+* 150 ns). The swing reference filter settles with about 800 ns at ss_hot,
+* so a stepped level reads about 0.1% of the shift short.
 .param fo_mhz   = 500
 .param settle   = 20n
-.param hold     = 200n
+.param hold     = 150n
 .param periods  = 20
 .param start_v  = 0
 .param runs     = 2

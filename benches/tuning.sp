@@ -5,10 +5,11 @@
 * ------------------------------------------------------------------------------
 
 * VCTRL steps from 0.1 V to 1.0 V in ten levels. The first is held for the
-* start and the loops to settle, each later one for the loops to settle and
-* at least five periods of the slowest clock.
+* start and the loops to settle, each later one for four time constants of
+* the tail loop at ss_hot (33 ns, the slowest after a control step) and five
+* periods of a 250 MHz clock.
 .param first = 150n
-.param hold  = 110n
+.param hold  = 155n
 .param edge  = 1n
 
 .param e1  = {first}
