@@ -4,23 +4,28 @@
 * Settings
 * ------------------------------------------------------------------------------
 
-* Three starts, each timed for at least 1 us after the ramp: VDD ramps at
-* VCTRL 0.1 V and 1.0 V, and a start at VCTRL 0.1 V at full supply from the
-* third ring mode (cell k's differential voltage proportional to
-* cos(3 pi k / 8)). The ramps start from zero everywhere, where the ring is
-* exactly balanced, so cell 0 is seeded with 0.5 mV.
-.param ramp    = 100n
-.param run     = 1000n
-.param kick    = 0.5m
-.param seeded  = 0
-.param control = 0.1
+* Three starts, each run up to 1 us after the ramp unless it is over
+* earlier: VDD ramps at VCTRL 0.1 V and 1.0 V, and a start at VCTRL 0.1 V at
+* full supply from the third ring mode (cell k's differential voltage
+* proportional to cos(3 pi k / 8)). The ramps start from zero everywhere,
+* where the ring is exactly balanced, so cell 0 is seeded with 0.5 mV. The
+* first check comes once both windows of the rule, 100 ns each and 300 ns
+* apart, lie after the ramp.
+.param ramp        = 100n
+.param run         = 1000n
+.param kick        = 0.5m
+.param seeded      = 0
+.param control     = 0.1
+.param check_from  = 500n
+.param check_every = 50n
 
 .param ramp_end = {seeded ? 0 : ramp}
-.param stop     = {ramp_end + run}
 
-.csparam vdd_cs   = {vdd}
-.csparam ramp_cs  = {ramp_end}
-.csparam stop_cs  = {stop}
+.csparam vdd_cs         = {vdd}
+.csparam ramp_cs        = {ramp_end}
+.csparam run_cs         = {ramp_end + run}
+.csparam check_from_cs  = {check_from}
+.csparam check_every_cs = {check_every}
 
 * ------------------------------------------------------------------------------
 * Block and sources
@@ -44,37 +49,5 @@ Cload  vout 0 100f
 +   v(xdut.r7p)={seeded * (vdd - 0.3457)} v(xdut.r7n)={seeded * (vdd - 0.1543)}
 +   v(xdut.xvco.hold)={seeded * vdd} v(xdut.xvco.holdn)=0
 
-.control
-* ------------------------------------------------------------------------------
-* Three starts
-* ------------------------------------------------------------------------------
-
-let case = 1
-while case le 3
-  set name = ramp_low
-  if case eq 2
-    set name = ramp_high
-    alterparam control = 1.0
-    reset
-  end
-  if case eq 3
-    set name = seeded
-    alterparam control = 0.1
-    alterparam seeded = 1
-    reset
-  end
-  let ramp_end = ramp_cs
-  let stop = stop_cs
-  tran 50p $&stop 0 50p
-
-  echo "vdd $&vdd_cs" > startup_{$name}.plan
-  echo "ramp_end $&ramp_end" >> startup_{$name}.plan
-  echo "stop $&stop" >> startup_{$name}.plan
-  set wr_vecnames
-  set wr_singlescale
-  option numdgt=12
-  wrdata startup_{$name}.dat v(xdut.r0p) v(xdut.r0n) v(xdut.g0) v(xdut.g1) v(xdut.g2) v(xdut.g3) v(xdut.g4) v(xdut.g5) v(xdut.g6) v(xdut.g7)
-  let case = case + 1
-end
-.endc
+.include startup.ctl
 .end

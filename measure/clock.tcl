@@ -251,6 +251,57 @@ proc clock::settle {time values level ramp_end stop {window 100e-9} {apart 300e-
         final_ps [expr {$late * 1e12}]]
 }
 
+# One start of benches/startup.sp, read up to the stop in its plan. The
+# start is over once the two windows of settle agree and the phases are in
+# order in both, and the deck stops a run early on exactly this rule. A
+# start that has not settled reads the whole planned run as its time, even
+# where its plan stops earlier.
+proc clock::start {folder case ring_names phase_names {window 100e-9} {apart 300e-9}} {
+    set plan [read_plan [file join $folder startup_$case.plan] {vdd ramp_end stop run_end} {}]
+    foreach key {vdd ramp_end stop run_end} {
+        set values [dict get $plan $key]
+        if {[llength $values] != 1} {
+            error "clock: $key of startup_$case.plan has [llength $values] values, not 1"
+        }
+        set $key [lindex $values 0]
+    }
+    if {$stop > $run_end} {
+        error "clock: start $case stops at $stop s, after the end of its run at $run_end s"
+    }
+    set wave [read_wave [file join $folder startup_$case.dat]]
+    set time [column $wave time]
+    if {[lindex $time end] < $stop} {
+        error "clock: startup_$case.dat ends at [lindex $time end] s, before the stop at $stop s"
+    }
+
+    # Ring period
+    lassign $ring_names positive negative
+    set ring [lmap p [column $wave $positive] n [column $wave $negative] {expr {$p - $n}}]
+    set settle [settle $time $ring 0 $ramp_end $stop $window $apart]
+
+    # Order of the phases in both windows
+    set late_from  [expr {$stop - $window}]
+    set early_to   [expr {$late_from - $apart}]
+    set early_from [expr {$early_to - $window}]
+    set orders {}
+    foreach {from to} [list $early_from $early_to $late_from $stop] {
+        set lists [lmap name $phase_names {
+            crossings $time [column $wave $name] [expr {$vdd / 2.0}] rise $from $to
+        }]
+        lappend orders [in_order $lists]
+    }
+    lassign $orders order_early order_late
+
+    set settled [dict get $settle settled]
+    set t_ns    [dict get $settle t_ns]
+    if {!$settled} {
+        set t_ns [expr {($run_end - $ramp_end) * 1e9}]
+    }
+    return [dict create over [expr {$settled && $order_early && $order_late}] settled $settled \
+        t_ns $t_ns final_ps [dict get $settle final_ps] order_early $order_early \
+        order_late $order_late stop_ns [expr {$stop * 1e9}] run_end_ns [expr {$run_end * 1e9}]]
+}
+
 # ------------------------------------------------------------------------------
 # Command phases
 # ------------------------------------------------------------------------------

@@ -103,28 +103,19 @@ proc clock_post::startup {folder} {
     set worst 0
     set all_ok 1
     foreach case {ramp_low ramp_high seeded} {
-        set plan [clock::read_plan [file_of $folder startup_$case.plan] {vdd ramp_end stop} {}]
-        set wave [clock::read_wave [file_of $folder startup_$case.dat]]
-        set time [clock::column $wave time]
-        lassign $ring_names positive negative
-        set ring {}
-        foreach p [clock::column $wave $positive] n [clock::column $wave $negative] {
-            lappend ring [expr {$p - $n}]
-        }
-        set stop [one $plan stop]
-        set settle [clock::settle $time $ring 0 [one $plan ramp_end] $stop]
+        set start [clock::start $folder $case $ring_names $phase_names]
+        set ok [dict get $start over]
 
-        # The order of the phases over the last window shows the mode.
-        set lists {}
-        foreach name $phase_names {
-            lappend lists [clock::crossings $time [clock::column $wave $name] \
-                [expr {[one $plan vdd] / 2.0}] rise [expr {$stop - 100e-9}] $stop]
+        # The deck stops early only on a start that is over.
+        if {!$ok && [dict get $start stop_ns] < [dict get $start run_end_ns]} {
+            error "clock: start $case stopped at [dict get $start stop_ns] ns, before the end\
+                of its run at [dict get $start run_end_ns] ns, and is not over"
         }
-        set ok [expr {[dict get $settle settled] && [clock::in_order $lists]}]
-        set t_ns [dict get $settle t_ns]
+        set t_ns [dict get $start t_ns]
         dict set figures t_${case}_ns $t_ns
         dict set figures ok_$case $ok
-        dict set figures period_${case}_ps [dict get $settle final_ps]
+        dict set figures period_${case}_ps [dict get $start final_ps]
+        dict set figures stop_${case}_ns [dict get $start stop_ns]
         set worst [expr {max($worst, $t_ns)}]
         set all_ok [expr {$all_ok && $ok}]
     }

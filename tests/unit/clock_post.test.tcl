@@ -333,7 +333,7 @@ proc post_startup_case {folder case ramp_end stop period_of {order {0 1 2 3 4 5 
     set ring [lindex [post_trains $rises] 0]
     set positive [post_levels $times $ring 0.35 0.85]
     set negative [post_levels $times $ring 0.85 0.35]
-    post_plan $folder startup_$case [list "vdd 1.2" "ramp_end $ramp_end" "stop $stop"]
+    post_plan $folder startup_$case [list "vdd 1.2" "ramp_end $ramp_end" "stop $stop" "run_end $stop"]
     post_wave $folder startup_$case [concat v(xdut.r0p) v(xdut.r0n) $post_names] \
         [concat [list $times $positive $negative] [post_phase_columns $times [post_trains $rises 0.5 $order]]]
 }
