@@ -233,7 +233,9 @@ proc clock::settle {time values level ramp_end stop {window 100e-9} {apart 300e-
     set early_from [expr {$early_to - $window}]
     set late  [mean_period [crossings $time $values $level rise $late_from $stop]]
     set early [mean_period [crossings $time $values $level rise $early_from $early_to]]
-    if {$late == 0 || $early == 0 || abs($early / $late - 1) > $final_match} {
+    # The match is taken as a difference, because early / late - 1 rounds
+    # 0.1 % exactly past the limit where the late period is the longer.
+    if {$late == 0 || $early == 0 || abs($early - $late) > $final_match * $late} {
         return [dict create settled 0 t_ns [expr {($stop - $ramp_end) * 1e9}] final_ps 0]
     }
 
@@ -265,8 +267,18 @@ proc clock::start {folder case ring_names phase_names {window 100e-9} {apart 300
         }
         set $key [lindex $values 0]
     }
+    if {!($vdd > 0)} {
+        error "clock: supply of $vdd V in startup_$case.plan"
+    }
     if {$stop > $run_end} {
         error "clock: start $case stops at $stop s, after the end of its run at $run_end s"
+    }
+
+    # Both windows must lie after the ramp. The slack of a part in 1e9 keeps
+    # a stop at exactly the first check from rounding below it.
+    if {$stop - $ramp_end < (2 * $window + $apart) * (1 - 1e-9)} {
+        error "clock: start $case stops at $stop s, too soon after the ramp ends at $ramp_end s\
+            for both windows"
     }
     set wave [read_wave [file join $folder startup_$case.dat]]
     set time [column $wave time]

@@ -505,3 +505,34 @@ foreach {name from to pattern} {
         clock::read_plan $path {fo_mhz vctrl} {ramp_ns stop_ns}
     } {NONE} $pattern
 }
+
+# ==============================================================================
+# Early stop of the start-up runs
+# ==============================================================================
+
+# ------------------------------------------------------------------------------
+# Settle match at its limit
+# ------------------------------------------------------------------------------
+
+# Rises at whole numbers of a time unit of 0.1 ps, each between samples one
+# unit either side, so that every crossing is found exactly. The ring holds
+# the early period up to 3e6 units and the late one after, and the windows
+# of 1e6 units, 3e6 apart, end at 6e6.
+proc clock_exact_settle {early late} {
+    set time   {}
+    set values {}
+    set rise 1000
+    while {$rise < 6.1e6} {
+        set period [expr {$rise < 3e6 ? $early : $late}]
+        lappend time [expr {$rise - 1}] [expr {$rise + 1}] \
+            [expr {$rise + $period / 2 - 1}] [expr {$rise + $period / 2 + 1}]
+        lappend values -1 1 1 -1
+        set rise [expr {$rise + $period}]
+    }
+    dict get [clock::settle $time $values 0 0 6e6 1e6 3e6] settled
+}
+
+check  clock_stop_match_early_long      {clock_exact_settle 25025 25000} 1
+check  clock_stop_match_early_long_past {clock_exact_settle 25026 25000} 0
+check  clock_stop_match_late_long       {clock_exact_settle 24975 25000} 1
+check  clock_stop_match_late_long_past  {clock_exact_settle 24974 25000} 0
