@@ -451,3 +451,360 @@ check  post_tuning_ends {
 } {1 1 0}
 
 file delete -force $post_dir
+
+# ==============================================================================
+# Early stop of the start-up runs
+# ==============================================================================
+
+source [file join $root measure clock.tcl]
+
+set start_dir   [file join $root build tests startup]
+set start_cases [file join $root tests cases startup]
+set start_stop  [file join $root measure startup_stop.tcl]
+set start_names [list v(xdut.r0p) v(xdut.r0n)]
+set start_third {0 3 6 1 4 7 2 5}
+file delete -force $start_dir
+file mkdir $start_dir
+
+# ------------------------------------------------------------------------------
+# Synthetic starts
+# ------------------------------------------------------------------------------
+
+proc start_folder {name} {
+    global start_dir
+    set folder [file join $start_dir $name]
+    file delete -force $folder
+    file mkdir $folder
+    return $folder
+}
+
+# One start up to stop, its ring period and its order of the phases given
+# by the command prefixes period_of and order_of, both called with the time
+# since the ramp. Pulses are a tenth of a period wide, so that a change of
+# order never makes two pulses of one phase overlap.
+proc start_case {folder case ramp_end stop run_end period_of {order_of start_fundamental}} {
+    global post_names
+    set rises {}
+    foreach rise [post_rises 0.5e-9 [expr {$stop - $ramp_end}] $period_of] {
+        lassign $rise t period
+        lappend rises [list [expr {$ramp_end + $t}] $period [{*}$order_of $t]]
+    }
+    set times [post_grid $stop]
+    set ring [lmap rise $rises {lassign $rise t period; list $t [expr {$t + $period / 2}]}]
+    set columns [list $times [post_levels $times $ring 0.35 0.85] [post_levels $times $ring 0.85 0.35]]
+    foreach phase {0 1 2 3 4 5 6 7} {
+        set pulses {}
+        foreach rise $rises {
+            lassign $rise t period order
+            set start [expr {$t + [lsearch $order $phase] * $period / 8.0}]
+            lappend pulses [list $start [expr {$start + $period / 10.0}]]
+        }
+        lappend columns [post_levels $times $pulses 0.0 1.2]
+    }
+    post_plan $folder startup_$case [list "vdd 1.2" "ramp_end $ramp_end" "stop $stop" "run_end $run_end"]
+    post_wave $folder startup_$case [concat v(xdut.r0p) v(xdut.r0n) $post_names] $columns
+}
+
+proc start_fundamental {t} {
+    return {0 1 2 3 4 5 6 7}
+}
+
+# Third-mode order before or after a change at time change since the ramp
+proc start_third_until {change t} {
+    global start_third
+    expr {$t < $change ? $start_third : [start_fundamental $t]}
+}
+proc start_third_from {change t} {
+    global start_third
+    expr {$t < $change ? [start_fundamental $t] : $start_third}
+}
+
+# Period early before the change and late from it
+proc start_step {early late change t} {
+    expr {$t < $change ? $early : $late}
+}
+
+proc start_read {folder case} {
+    global start_names post_names
+    clock::start $folder $case $start_names $post_names
+}
+
+proc start_keys {start keys} {
+    lmap key $keys {dict get $start $key}
+}
+
+# The ramp ends at 20 ns, and the first check of the deck at 520 ns, when
+# the early window runs from 20 ns to 120 ns and the late one from 420 ns.
+set start_steady [list post_constant 2.5e-9]
+set start_early  [start_folder early]
+foreach case {ramp_low ramp_high seeded} {
+    start_case $start_early $case 20e-9 520e-9 1020e-9 $start_steady
+}
+
+# ------------------------------------------------------------------------------
+# Rule of one start
+# ------------------------------------------------------------------------------
+
+check  start_over {
+    start_keys [start_read $start_early ramp_low] {over settled order_early order_late t_ns}
+} {1 1 1 1 0.0}
+check  start_over_stop {
+    set start [start_read $start_early ramp_low]
+    list [close_to [dict get $start stop_ns] 520] [close_to [dict get $start run_end_ns] 1020]
+} {1 1}
+
+# Windows apart by 0.099 % and 0.101 % of the late period, the early one
+# longer or shorter, with the step 250 ns after the ramp
+foreach {name ratio over} {
+    long_inside  1.00099 1
+    long_past    1.00101 0
+    short_inside 0.99901 1
+    short_past   0.99899 0
+} {
+    check start_match_$name {
+        set folder [start_folder match_$name]
+        start_case $folder ramp_low 20e-9 520e-9 520e-9 [list start_step [expr {2.5e-9 * $ratio}] 2.5e-9 250e-9]
+        start_keys [start_read $folder ramp_low] {over settled}
+    } [list $over $over]
+}
+
+# The third mode holds a steady period through both windows and gives way
+# to the fundamental only between them, the case of review U4.
+check  start_third_steady {
+    set folder [start_folder third_steady]
+    start_case $folder seeded 0 500e-9 500e-9 $start_steady [list start_third_until 1e-6]
+    start_keys [start_read $folder seeded] {over settled order_early order_late}
+} {0 1 0 0}
+check  start_third_early {
+    set folder [start_folder third_early]
+    start_case $folder seeded 0 500e-9 500e-9 $start_steady [list start_third_until 250e-9]
+    start_keys [start_read $folder seeded] {over settled order_early order_late}
+} {0 1 0 1}
+check  start_order_only_early {
+    set folder [start_folder order_only_early]
+    start_case $folder ramp_low 20e-9 520e-9 520e-9 $start_steady [list start_third_from 250e-9]
+    start_keys [start_read $folder ramp_low] {over settled order_early order_late}
+} {0 1 1 0}
+
+# In order from the start, its period 20 % long and decaying with 300 ns.
+# A start that has not settled reads the whole planned run even where it
+# was read at an earlier check.
+set start_drift [list apply {t {expr {2.5e-9 * (1 + 0.2 * exp(-$t / 300e-9))}}}]
+check  start_in_order_not_settled {
+    set folder [start_folder not_settled]
+    start_case $folder ramp_low 20e-9 1020e-9 1020e-9 $start_drift
+    start_keys [start_read $folder ramp_low] {over settled order_early order_late t_ns final_ps}
+} {0 0 1 1 1000.0 0}
+check  start_not_settled_at_check {
+    set folder [start_folder not_settled_check]
+    start_case $folder ramp_low 20e-9 520e-9 1020e-9 $start_drift
+    start_keys [start_read $folder ramp_low] {over settled t_ns}
+} {0 0 1000.0}
+
+# ------------------------------------------------------------------------------
+# Stops and plans that cannot be read
+# ------------------------------------------------------------------------------
+
+# The first check lies 500 ns after the ramp, where both windows begin.
+check  start_stop_first {
+    set folder [start_folder stop_first]
+    start_case $folder ramp_low 20e-9 520e-9 1020e-9 $start_steady
+    dict get [start_read $folder ramp_low] over
+} 1
+foreach {name ramp_end stop} {
+    before_ramp   20e-9  15e-9
+    at_ramp       20e-9  20e-9
+    window_before 20e-9  519e-9
+} {
+    fails start_stop_$name {
+        set folder [start_folder stop_$name]
+        start_case $folder ramp_low 0 520e-9 1020e-9 $start_steady
+        post_plan $folder startup_ramp_low [list "vdd 1.2" "ramp_end $ramp_end" "stop $stop" "run_end 1020e-9"]
+        start_read $folder ramp_low
+    } {NONE} {clock: start ramp_low stops at *, too soon after the ramp ends at * for both windows}
+}
+
+set start_plan [list "vdd 1.2" "ramp_end 20e-9" "stop 520e-9" "run_end 1020e-9"]
+foreach {name index line pattern} {
+    no_run_end  3 {}                  {clock: no run_end in startup_ramp_low.plan}
+    two_stops   2 {stop 520e-9 1e-6}  {clock: stop of startup_ramp_low.plan has 2 values, not 1}
+    supply      0 {vdd 0}             {clock: supply of 0 V in startup_ramp_low.plan}
+    after_end   3 {run_end 510e-9}    {clock: start ramp_low stops at 520e-9 s, after the end of its run at 510e-9 s}
+    garbled     2 {stop 52O-9}        {clock: stop at startup_ramp_low.plan:3 '52O-9' is not a number}
+} {
+    fails start_plan_$name {
+        set folder [post_copy $start_early plan_$name startup_ramp_low.dat]
+        if {$line eq {}} {
+            set plan [lreplace $start_plan $index $index]
+        } else {
+            set plan [lreplace $start_plan $index $index $line]
+        }
+        post_plan $folder startup_ramp_low $plan
+        start_read $folder ramp_low
+    } {NONE} $pattern
+}
+fails  start_wave_short {
+    set folder [start_folder wave_short]
+    start_case $folder ramp_low 20e-9 570e-9 1020e-9 $start_steady
+    post_plan $folder startup_ramp_low [list "vdd 1.2" "ramp_end 20e-9" "stop 600e-9" "run_end 1020e-9"]
+    start_read $folder ramp_low
+} {NONE} {clock: startup_ramp_low.dat ends at 5.7*e-07 s, before the stop at 600e-9 s}
+fails  start_wave_missing {
+    start_read [post_copy $start_early wave_missing startup_ramp_low.plan] ramp_low
+} {NONE} {clock: no wave file *startup_ramp_low.dat}
+
+# ------------------------------------------------------------------------------
+# Post script
+# ------------------------------------------------------------------------------
+
+check  start_post_early {
+    set figures [post_figures $start_early startup]
+    list [dict keys $figures] [dict get $figures ok] [dict get $figures t_ns] \
+        [post_near $figures stop_ramp_low_ns 520] [post_near $figures stop_seeded_ns 520]
+} {{ok t_ns t_ramp_low_ns ok_ramp_low period_ramp_low_ps stop_ramp_low_ns t_ramp_high_ns ok_ramp_high period_ramp_high_ps stop_ramp_high_ns t_seeded_ns ok_seeded period_seeded_ps stop_seeded_ns} 1 0 1 1}
+
+# A start read at its end that has not settled prints the whole run.
+check  start_post_not_settled {
+    set folder [post_copy $start_early post_not_settled \
+        {startup_ramp_low.plan startup_ramp_low.dat startup_seeded.plan startup_seeded.dat}]
+    start_case $folder ramp_high 20e-9 1020e-9 1020e-9 $start_drift
+    set figures [post_figures $folder startup]
+    list [dict get $figures ok] [dict get $figures ok_ramp_high] [post_near $figures t_ns 1000] \
+        [post_near $figures t_ramp_high_ns 1000] [dict get $figures period_ramp_high_ps] \
+        [post_near $figures stop_ramp_high_ns 1020] [dict get $figures ok_ramp_low]
+} {0 0 1 1 0 1 1}
+
+check  start_post_order_only_early {
+    set folder [post_copy $start_early post_order_only_early \
+        {startup_ramp_low.plan startup_ramp_low.dat startup_ramp_high.plan startup_ramp_high.dat}]
+    start_case $folder seeded 0 500e-9 500e-9 $start_steady [list start_third_from 250e-9]
+    set figures [post_figures $folder startup]
+    list [dict get $figures ok] [dict get $figures ok_seeded] [dict get $figures t_seeded_ns]
+} {0 0 0}
+
+# A start stopped at a check without being over is a deck that broke its
+# own rule, so no figure is printed.
+check  start_post_stopped_early {
+    set folder [post_copy $start_early post_stopped_early \
+        {startup_ramp_low.plan startup_ramp_low.dat startup_ramp_high.plan startup_ramp_high.dat}]
+    start_case $folder seeded 0 500e-9 1000e-9 $start_steady [list start_third_until 1e-6]
+    post_failure $folder startup {clock: start seeded stopped at 500* ns, before the end of its run at 1000* ns, and is not over}
+} {1 1 0}
+check  start_post_before_ramp {
+    set folder [post_copy $start_early post_before_ramp \
+        {startup_ramp_low.dat startup_ramp_high.plan startup_ramp_high.dat startup_seeded.plan startup_seeded.dat}]
+    post_plan $folder startup_ramp_low [list "vdd 1.2" "ramp_end 600e-9" "stop 520e-9" "run_end 1020e-9"]
+    post_failure $folder startup {clock: start ramp_low stops at 520e-9 s, too soon after the ramp*}
+} {1 1 0}
+
+# ------------------------------------------------------------------------------
+# Answer to the deck
+# ------------------------------------------------------------------------------
+
+# Exit status, output, and the value in the answer file or {} without one
+proc start_answer {folder arguments} {
+    global start_stop
+    set status 0
+    if {[catch {exec sh -c "cd '$folder' && tclsh '$start_stop' $arguments" 2>@1} text options]} {
+        set status [lindex [dict get $options -errorcode] 2]
+        set text [regsub {\n?child process exited abnormally$} $text {}]
+    }
+    set value {}
+    set path [file join $folder startup_[lindex $arguments 0].raw]
+    if {[file exists $path]} {
+        set channel [open $path]
+        regexp {Values:\s+0\s+(\S+)} [read $channel] - value
+        close $channel
+    }
+    list $status $value $text
+}
+
+check  start_answer_over {
+    start_answer $start_early ramp_low
+} {0 1 {startup_stop: ramp_low at 520.0 ns, settled 1, order 1 1, over 1}}
+check  start_answer_not_over {
+    set folder [start_folder answer_not_over]
+    start_case $folder seeded 0 500e-9 1000e-9 $start_steady [list start_third_until 1e-6]
+    lrange [start_answer $folder seeded] 0 1
+} {0 0}
+
+# A wave that cannot be read leaves no answer, not even the last one.
+check  start_answer_garbled {
+    set folder [post_copy $start_early answer_garbled {startup_ramp_low.plan startup_ramp_low.raw}]
+    post_write [file join $folder startup_ramp_low.dat] "time v(xdut.r0p)\n0 0.6\n1e-9 O.6\n"
+    start_answer $folder ramp_low
+} {1 {} {clock: 'O.6' at startup_ramp_low.dat:3 is not a number}}
+check  start_answer_usage {
+    lindex [start_answer $start_early {}] 0
+} 1
+
+# ------------------------------------------------------------------------------
+# Deck on a behavioural ring
+# ------------------------------------------------------------------------------
+
+# Runs benches/startup.ctl on tests/cases/startup/ring.sp with the frequency
+# law in MHz of each start and the end of the seeded third mode, and returns
+# the run's folder
+proc start_deck {name low high seeded third {script_root {}}} {
+    global root start_cases
+    if {$script_root eq {}} {
+        set script_root $root
+    }
+    set folder [start_folder deck_$name]
+    set channel [open [file join $root benches startup.ctl]]
+    set control [read $channel]
+    close $channel
+    post_write [file join $folder startup.ctl] [string map [list {$ROOT} $script_root] $control]
+    set channel [open [file join $start_cases ring.sp]]
+    set deck [read $channel]
+    close $channel
+    post_write [file join $folder ring.sp] \
+        [string map [list @LOW@ $low @HIGH@ $high @SEEDED@ $seeded @THIRD@ $third] $deck]
+    catch {exec sh -c "cd '$folder' && PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b ring.sp >run.log 2>&1"}
+    return $folder
+}
+
+proc start_log {folder} {
+    set channel [open [file join $folder run.log]]
+    set log [read $channel]
+    close $channel
+    return $log
+}
+
+# The ramps end at 100 ns and the ring steps at 420 ns, between the windows
+# of the first check at 600 ns, to the late period: 0.099 % shorter after
+# the low ramp and 0.099 % longer after the high one. The seeded start keeps
+# a steady third mode to 700 ns, past two agreeing windows, and so runs to
+# its end at 1000 ns.
+set start_inside [start_deck inside {time < 420n ? 400 / 1.00099 : 400} \
+    {time < 420n ? 600 * 1.00099 : 600} 1200 700n]
+check  start_deck_inside {
+    set figures [post_figures $start_inside startup]
+    list [post_near $figures stop_ramp_low_ns 600] [post_near $figures stop_ramp_high_ns 600] \
+        [post_near $figures stop_seeded_ns 1000] [dict get $figures ok_ramp_low] \
+        [dict get $figures ok_ramp_high] [dict get $figures ok_seeded] [dict get $figures ok]
+} {1 1 1 1 1 0 0}
+
+# At 0.101 % the ramps run on until the early window reaches the step, at
+# the check of 850 ns, and the seeded start that leaves the third mode at
+# 180 ns stops at 700 ns, the first check whose early window is in order.
+set start_past [start_deck past {time < 420n ? 400 / 1.00101 : 400} \
+    {time < 420n ? 600 * 1.00101 : 600} 1200 180n]
+check  start_deck_past {
+    set figures [post_figures $start_past startup]
+    list [post_near $figures stop_ramp_low_ns 850] [post_near $figures stop_ramp_high_ns 850] \
+        [post_near $figures stop_seeded_ns 700] [dict get $figures ok] [dict get $figures t_ns]
+} {1 1 1 1 0}
+check  start_deck_checks {
+    regexp -all {startup_stop: ramp_low at} [start_log $start_past]
+} 6
+
+# A rule that cannot run leaves ngspice without an answer, and the run
+# must fail on an error in its log.
+check  start_deck_no_rule {
+    set folder [start_deck no_rule 400 600 1200 0 [file join $start_dir none]]
+    set log [start_log $folder]
+    list [string match {*couldn't read file*startup_stop.tcl*} $log] [regexp -line {^Error:} $log]
+} {1 1}
+
+file delete -force $start_dir
