@@ -100,15 +100,47 @@ phases     tuned, gap, width, width spread and 20-80% edges     150 ns plus 60
            of all eight phases                                  periods
 current    tuned, VDD current over whole periods, a 10 mV tone  150 ns plus 60
            at Fo + 3 MHz on VIN                                 periods
-startup    VDD ramps at 0.1 V and 1.0 V and a third-mode        3 x 1,000 ns
-           seeded start at 0.1 V, each 1,000 ns after the ramp  and 2 ramps
+startup    VDD ramps at 0.1 V and 1.0 V and a third-mode        3 x (500 ns to
+           seeded start at 0.1 V, each up to 1,000 ns after     1,000 ns) and
+           the ramp                                             2 ramps
 pushing    tuned, VDD stepped by +60 mV, back and -60 mV, each  4 x (150 ns
            level settled for 150 ns and timed over 55 periods   plus 55 periods)
 =========  ===================================================  ==============
 
 The ramps start from zero everywhere, where the ring is exactly balanced, so
 cell 0 is seeded with 0.5 mV. A start counts as settled only where the mean
-periods of two windows of 100 ns, 300 ns apart, agree within 0.1%.
+ring periods of two windows of 100 ns, 300 ns apart, agree within 0.1%, and
+it is over only where the phases are also in order in both windows. The
+third-mode seed has no fundamental part, so that mode can hold a steady
+period through two windows that agree, and the order in the early window
+keeps such a start running.
+
+The control block ``benches/startup.ctl`` checks each start every 50 ns from
+500 ns after its ramp, the first time at which both windows follow the ramp.
+At each check it writes the waves and a plan that stops there, and
+``measure/startup_stop.tcl`` applies the post script's own rule
+(``clock::start``) to them. A start that is over ends there, and any other
+start runs to 1,000 ns after its ramp, so the deck's rule and the post's rule
+are the same. The plan of each start records its stop, and the post script
+reads the start up to that stop and prints it. The figures of each start are
+listed in the following table.
+
+=====================  ====================================================
+Figure                 Meaning
+=====================  ====================================================
+ok_NAME                1 where the start is over at its stop
+t_NAME_ns              from the end of the ramp to the last ring period
+                       outside 1% of the final one, or the whole run where
+                       the windows disagree
+period_NAME_ps         final ring period (twice the clock period), 0 where
+                       the windows disagree
+stop_NAME_ns           simulated time at which the start ended
+=====================  ====================================================
+
+The figures ok and t_ns are the least ok and the greatest time of the three
+starts, named ramp_low, ramp_high and seeded. A start whose plan stops before
+the end of its run without being over, or whose windows would reach back into
+the ramp, makes the post script fail.
 
 
 3. Figures on the schematic
