@@ -44,8 +44,8 @@ while case le 3
 * the finished run would write them, and measure/startup_stop.tcl answers
 * with the post script's own rule whether the start is over. A start that is
 * over keeps those files. The stop condition and the plan both take the check
-* as printed (six digits), so the waves always reach the plan's stop. Each
-* stop restarts the time step, which costs far less than the run it saves.
+* as printed (six digits), so the waves always reach the plan's stop. A
+* check costs about a second of tclsh and a restart of the time step.
   delete all
   if check lt run_end
     stop when time > $&check
