@@ -233,7 +233,9 @@ proc clock::settle {time values level ramp_end stop {window 100e-9} {apart 300e-
     set early_from [expr {$early_to - $window}]
     set late  [mean_period [crossings $time $values $level rise $late_from $stop]]
     set early [mean_period [crossings $time $values $level rise $early_from $early_to]]
-    if {$late == 0 || $early == 0 || abs($early / $late - 1) > $final_match} {
+    # The match is taken as a difference, because early / late - 1 rounds
+    # 0.1 % exactly past the limit where the late period is the longer.
+    if {$late == 0 || $early == 0 || abs($early - $late) > $final_match * $late} {
         return [dict create settled 0 t_ns [expr {($stop - $ramp_end) * 1e9}] final_ps 0]
     }
 
@@ -249,6 +251,67 @@ proc clock::settle {time values level ramp_end stop {window 100e-9} {apart 300e-
     }
     return [dict create settled 1 t_ns [expr {($outside - $ramp_end) * 1e9}] \
         final_ps [expr {$late * 1e12}]]
+}
+
+# One start of benches/startup.sp, read up to the stop in its plan. The
+# start is over once the two windows of settle agree and the phases are in
+# order in both, and the deck stops a run early on exactly this rule. A
+# start that has not settled reads the whole planned run as its time, even
+# where its plan stops earlier.
+proc clock::start {folder case ring_names phase_names {window 100e-9} {apart 300e-9}} {
+    set plan [read_plan [file join $folder startup_$case.plan] {vdd ramp_end stop run_end} {}]
+    foreach key {vdd ramp_end stop run_end} {
+        set values [dict get $plan $key]
+        if {[llength $values] != 1} {
+            error "clock: $key of startup_$case.plan has [llength $values] values, not 1"
+        }
+        set $key [lindex $values 0]
+    }
+    if {!($vdd > 0)} {
+        error "clock: supply of $vdd V in startup_$case.plan"
+    }
+    if {$stop > $run_end} {
+        error "clock: start $case stops at $stop s, after the end of its run at $run_end s"
+    }
+
+    # Both windows must lie after the ramp. The slack of a part in 1e9 keeps
+    # a stop at exactly the first check from rounding below it.
+    if {$stop - $ramp_end < (2 * $window + $apart) * (1 - 1e-9)} {
+        error "clock: start $case stops at $stop s, too soon after the ramp ends at $ramp_end s\
+            for both windows"
+    }
+    set wave [read_wave [file join $folder startup_$case.dat]]
+    set time [column $wave time]
+    if {[lindex $time end] < $stop} {
+        error "clock: startup_$case.dat ends at [lindex $time end] s, before the stop at $stop s"
+    }
+
+    # Ring period
+    lassign $ring_names positive negative
+    set ring [lmap p [column $wave $positive] n [column $wave $negative] {expr {$p - $n}}]
+    set settle [settle $time $ring 0 $ramp_end $stop $window $apart]
+
+    # Order of the phases in both windows
+    set late_from  [expr {$stop - $window}]
+    set early_to   [expr {$late_from - $apart}]
+    set early_from [expr {$early_to - $window}]
+    set orders {}
+    foreach {from to} [list $early_from $early_to $late_from $stop] {
+        set lists [lmap name $phase_names {
+            crossings $time [column $wave $name] [expr {$vdd / 2.0}] rise $from $to
+        }]
+        lappend orders [in_order $lists]
+    }
+    lassign $orders order_early order_late
+
+    set settled [dict get $settle settled]
+    set t_ns    [dict get $settle t_ns]
+    if {!$settled} {
+        set t_ns [expr {($run_end - $ramp_end) * 1e9}]
+    }
+    return [dict create over [expr {$settled && $order_early && $order_late}] settled $settled \
+        t_ns $t_ns final_ps [dict get $settle final_ps] order_early $order_early \
+        order_late $order_late stop_ns [expr {$stop * 1e9}] run_end_ns [expr {$run_end * 1e9}]]
 }
 
 # ------------------------------------------------------------------------------
