@@ -17,6 +17,7 @@ set vco_controls {0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 1.0}
 # in order, because tune.ctl interpolates between neighbours, and needs at
 # least three of them. Returns {controls frequencies dropped}.
 proc vco_steps {runs corner controls} {
+    global delay_number
     set found {}
     foreach run $runs {
         lassign $run settings figures
@@ -32,6 +33,9 @@ proc vco_steps {runs corner controls} {
             foreach name [list fo_step${step}_mhz order_step$step] {
                 if {![dict exists $figures $name]} {
                     error "vco: no $name at $corner"
+                }
+                if {![regexp $delay_number [dict get $figures $name]]} {
+                    error "vco: $name at $corner is '[dict get $figures $name]', not a number"
                 }
             }
             lappend found [list $control [dict get $figures fo_step${step}_mhz] \

@@ -186,16 +186,21 @@ proc clock::mean_period {rises} {
     expr {double([lindex $rises end] - [lindex $rises 0]) / ([llength $rises] - 1)}
 }
 
-proc clock::swing {time values from to} {
+# Values of the samples from from to to, both included
+proc clock::inside {time values from to} {
     set first [lsearch -sorted -real -bisect $time $from]
     if {$first < 0 || [lindex $time $first] < $from} {
         incr first
     }
     set last [lsearch -sorted -real -bisect $time $to]
-    if {$last < $first} {
+    lrange $values $first $last
+}
+
+proc clock::swing {time values from to} {
+    set inside [inside $time $values $from $to]
+    if {[llength $inside] == 0} {
         return 0
     }
-    set inside [lrange $values $first $last]
     expr {[tcl::mathfunc::max {*}$inside] - [tcl::mathfunc::min {*}$inside]}
 }
 
@@ -325,12 +330,13 @@ proc clock::mean {values} {
 }
 
 proc clock::phases {wave names vdd from to} {
+    variable number
     variable least_pulses
     variable failing_gap_ps
     if {[llength $names] != 8} {
         error "clock: [llength $names] phase columns, not 8"
     }
-    if {!($vdd > 0)} {
+    if {![regexp $number $vdd] || !($vdd > 0)} {
         error "clock: supply of $vdd V"
     }
     set time [column $wave time]
@@ -423,6 +429,27 @@ proc clock::phases {wave names vdd from to} {
             [crossings $time $values $low rise $from $to] [crossings $time $values $high rise $from $to]]
         lappend edges {*}[spans \
             [crossings $time $values $high fall $from $to] [crossings $time $values $low fall $from $to]]
+    }
+
+    # A pulse whose top stays under 80 % or whose trough before it stays at
+    # or over 20 % has no 20-80 % time on either of its edges. Each such
+    # edge is counted as a whole period, so that a clock short of the rails
+    # never reads better than one with real edges. A sample on a level
+    # counts as above it, as in crossings, and half supply joins the samples
+    # because both ends of each interval lie on it.
+    foreach values $signals train $trains {
+        set previous {}
+        foreach pulse $train {
+            lassign $pulse rise fall
+            if {[tcl::mathfunc::max $half {*}[inside $time $values $rise $fall]] < $high} {
+                lappend edges $period $period
+            }
+            if {$previous ne {}
+                    && [tcl::mathfunc::min $half {*}[inside $time $values $previous $rise]] >= $low} {
+                lappend edges $period $period
+            }
+            set previous $fall
+        }
     }
     if {[llength $edges] == 0} {
         set edge_ps      0

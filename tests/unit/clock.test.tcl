@@ -505,3 +505,338 @@ foreach {name from to pattern} {
         clock::read_plan $path {fo_mhz vctrl} {ramp_ns stop_ns}
     } {NONE} $pattern
 }
+
+# ------------------------------------------------------------------------------
+# Irregular waveforms
+# ------------------------------------------------------------------------------
+
+# Time of the sample nearest to a time in ps
+proc clock_at {ps} {
+    global clock_step
+    expr {round($ps / 50.0) * $clock_step}
+}
+
+# Pulses from base to top, each given as {up down} or {up down top}, the
+# times at which its rising and falling ramps begin. The ramps last rise and
+# fall. Where they begin on a sample and last whole samples, every crossing
+# lies on a straight segment and is exact.
+proc clock_shaped {times pulses rise fall {top 1.2} {base 0.0}} {
+    set values {}
+    set index 0
+    set count [llength $pulses]
+    foreach t $times {
+        while {$index < $count && $t >= [lindex $pulses $index 1] + $fall} {
+            incr index
+        }
+        if {$index == $count} {
+            lappend values $base
+            continue
+        }
+        lassign [lindex $pulses $index] up down peak
+        if {$peak eq {}} {
+            set peak $top
+        }
+        set level [expr {max(0.0, min(1.0, ($t - $up) / $rise, ($down + $fall - $t) / $fall))}]
+        lappend values [expr {$base + ($peak - $base) * $level}]
+    }
+    return $values
+}
+
+# Pulses of width ps from first ps up to stop ps, the periods in ps taken
+# from periods in turn
+proc clock_uneven {first stop width periods} {
+    set pulses {}
+    set index 0
+    set up $first
+    while {$up < $stop} {
+        lappend pulses [list [clock_at $up] [clock_at [expr {$up + $width}]]]
+        set up [expr {$up + [lindex $periods [expr {$index % [llength $periods]}]]}]
+        incr index
+    }
+    return $pulses
+}
+
+# ------------------------------------------------------------------------------
+# Frequency limits
+# ------------------------------------------------------------------------------
+
+# Periods of 2.40 ns to 2.65 ns in turn, rising ramps of 100 ps and falling
+# ramps of 250 ps, so that 0.625 V, midway, is crossed 50 ps into each rise
+set clock_uneven_pulses [clock_uneven 1000 100000 1100 {2400 2650 2500 2350 2600}]
+set clock_uneven_rises  {}
+foreach pulse $clock_uneven_pulses {
+    set t [expr {[lindex $pulse 0] + 50e-12}]
+    if {$t >= 5e-9 && $t <= 95e-9} {
+        lappend clock_uneven_rises $t
+    }
+}
+proc clock_uneven_fo {count} {
+    global clock_uneven_rises
+    expr {($count - 1) / ([lindex $clock_uneven_rises $count-1] - [lindex $clock_uneven_rises 0])}
+}
+set clock_uneven_count [llength $clock_uneven_rises]
+set clock_uneven_full  [clock_shaped $clock_long $clock_uneven_pulses 100e-12 250e-12 1.25]
+
+check  clock_frequency_uneven {
+    within [clock::frequency $clock_long $clock_uneven_full 0.625 5e-9 95e-9] \
+        [clock_uneven_fo $clock_uneven_count] 1e-9
+} 1
+
+# A swing of exactly a tenth of the level, 62.5 mV about 0.625 V, counts as
+# running, and 10 uV less as stopped
+check  clock_frequency_swing_at {
+    set values [clock_shaped $clock_long $clock_uneven_pulses 100e-12 250e-12 0.65625 0.59375]
+    within [clock::frequency $clock_long $values 0.625 5e-9 95e-9] [clock_uneven_fo $clock_uneven_count] 1e-9
+} 1
+check  clock_frequency_swing_under {
+    set values [clock_shaped $clock_long $clock_uneven_pulses 100e-12 250e-12 0.65624 0.59375]
+    list [llength [clock::crossings $clock_long $values 0.625 rise 5e-9 95e-9]] \
+        [clock::frequency $clock_long $values 0.625 5e-9 95e-9]
+} [list $clock_uneven_count 0]
+
+# Periods asked for against the rises in the window, which hold one period
+# fewer
+check  clock_frequency_least_at {
+    within [clock::frequency $clock_long $clock_uneven_full 0.625 5e-9 95e-9 [expr {$clock_uneven_count - 1}]] \
+        [clock_uneven_fo $clock_uneven_count] 1e-9
+} 1
+check  clock_frequency_least_over {
+    clock::frequency $clock_long $clock_uneven_full 0.625 5e-9 95e-9 $clock_uneven_count
+} 0
+
+# 20 periods by default, with the window closing 1 ps after or before the
+# 21st rise
+check  clock_frequency_default_at {
+    set to [expr {[lindex $clock_uneven_rises 20] + 1e-12}]
+    within [clock::frequency $clock_long $clock_uneven_full 0.625 5e-9 $to] [clock_uneven_fo 21] 1e-9
+} 1
+check  clock_frequency_default_under {
+    set to [expr {[lindex $clock_uneven_rises 20] - 1e-12}]
+    clock::frequency $clock_long $clock_uneven_full 0.625 5e-9 $to
+} 0
+check  clock_frequency_one_period {
+    set to [expr {[lindex $clock_uneven_rises 1] + 1e-12}]
+    within [clock::frequency $clock_long $clock_uneven_full 0.625 5e-9 $to 1] [clock_uneven_fo 2] 1e-9
+} 1
+fails  clock_frequency_no_periods {
+    clock::frequency $clock_long $clock_uneven_full 0.625 5e-9 95e-9 0
+} {NONE} {clock: frequency over 0 periods}
+
+# ------------------------------------------------------------------------------
+# Pulses in the window
+# ------------------------------------------------------------------------------
+
+proc clock_phases_window {trains from to} {
+    global clock_times clock_names clock_vdd
+    clock::phases [clock_wave $clock_times $trains] $clock_names $clock_vdd $from $to
+}
+
+set clock_failing {fo_mhz 0 gap_ps -1000 gap_pair 0 width_pct 0 width_spread_pct 0 spread_phase 0 edge_ps 0 edge_mean_ps 0 in_order 0}
+
+# The window opens at 2 ns, inside the first pulse of phase 3 (1.94 ns to
+# 2.21 ns), or closes at 59.5 ns, inside its 24th (59.44 ns to 59.71 ns).
+# Phase 3 keeps some of its pulses, so that it has 4 or 3 whole ones in the
+# window and one more rise or fall.
+foreach {name first last from to whole} {
+    open_4   0  4 2e-9 {}     4
+    open_3   0  3 2e-9 {}     3
+    close_4 19 23 0    59.5e-9 4
+    close_3 20 23 0    59.5e-9 3
+} {
+    check clock_pulses_$name {
+        set trains [clock_eight $clock_gaps]
+        lset trains 3 [lrange [lindex $trains 3] $first $last]
+        set stop [expr {$to eq {} ? $clock_to : $to}]
+        set figures [clock_phases_window $trains $from $stop]
+        if {$whole < $clock::least_pulses} {
+            expr {$figures eq $clock_failing}
+        } else {
+            list [within [dict get $figures fo_mhz] 400 1e-9] [expr {[dict get $figures gap_ps] > 0}]
+        }
+    } [expr {$whole < 4 ? 1 : {1 1}}]
+}
+
+set clock_regular [clock_wave $clock_times [clock_eight $clock_gaps]]
+foreach {name vdd} {zero 0 negative -1.2 nan NaN garbled 1.2V} {
+    fails clock_phases_supply_$name [list clock::phases $clock_regular $clock_names $vdd 0 $clock_to] \
+        {NONE} "clock: supply of $vdd V"
+}
+
+# ------------------------------------------------------------------------------
+# Gaps and widths, unequal in both orders
+# ------------------------------------------------------------------------------
+
+# Pulses of phase 3 of 280 ps, 270 ps and 294.5 ps in turn leave gaps of
+# 32.5 ps, 42.5 ps and 18 ps to phase 4, with the least last or first. The
+# window opens inside the first pulse of phase 3.
+foreach {name widths} {least_last {280 270 294.5} least_first {294.5 270 280}} {
+    check clock_gap_$name {
+        set figures [clock_phases_window [clock_eight $clock_gaps [dict create 3 $widths]] 2e-9 $clock_to]
+        list [expr {abs([dict get $figures gap_ps] - 18) < 1e-3}] [dict get $figures gap_pair]
+    } {1 3}
+}
+
+# Phases 1 and 5 alternate 300 ps with 320 ps and 290 ps with 335 ps, the
+# longer pulse first or second. Phase 1 loses its first pulse to the window,
+# so its spread of 45 ps is taken against a mean of 12 long and 11 short
+# pulses, and phase 5 keeps all 24.
+foreach {name one five phase mean} [list     later   {300 320} {335 290} 5 312.5     earlier {290 335} {320 300} 1 [expr {(12 * 335 + 11 * 290) / 23.0}] ] {
+    check clock_width_spread_$name {
+        set figures [clock_phases_window [clock_eight $clock_gaps [dict create 1 $one 5 $five]] 2e-9 $clock_to]
+        list [close_to [dict get $figures width_spread_pct] [expr {45 / $mean * 100}] 1e-9] \
+            [dict get $figures spread_phase]
+    } [list 1 $phase]
+}
+
+# ------------------------------------------------------------------------------
+# Edges
+# ------------------------------------------------------------------------------
+
+# Pulses of one phase, 24 periods of 2.5 ns from 1 ns with the phases 300 ps
+# apart, the falling ramp beginning 250 ps after the rising one
+proc clock_ramp_pulses {phase} {
+    set pulses {}
+    for {set index 0} {$index < 24} {incr index} {
+        set up [expr {1000 + 2500 * $index + 300 * $phase}]
+        lappend pulses [list [clock_at $up] [clock_at [expr {$up + 250}]]]
+    }
+    return $pulses
+}
+
+# Wave of eight phases with a rise, fall, top and base for each, and the
+# pulses of one phase given as {phase pulses}
+proc clock_ramped {rises falls tops {bases {}} {pulses {}}} {
+    global clock_times clock_names
+    if {$bases eq {}} {
+        set bases [lrepeat 8 0.0]
+    }
+    set wave [dict create time $clock_times]
+    foreach name $clock_names phase {0 1 2 3 4 5 6 7} rise $rises fall $falls top $tops base $bases {
+        set train [clock_ramp_pulses $phase]
+        if {[dict exists $pulses $phase]} {
+            set train [dict get $pulses $phase]
+        }
+        dict set wave $name [clock_shaped $clock_times $train [expr {$rise * 1e-12}] \
+            [expr {$fall * 1e-12}] $top $base]
+    }
+    return $wave
+}
+
+proc clock_ramped_phases {args} {
+    global clock_names clock_vdd clock_to
+    clock::phases [clock_ramped {*}$args] $clock_names $clock_vdd 0 $clock_to
+}
+
+# 20 % to 80 % of 1.2 V on a ramp of length from 0 to top
+proc clock_edge_of {length top} {
+    expr {0.72 / $top * $length}
+}
+
+# Tops short of the supply on phases 1, 3 and 6. Phase 6 has the slowest
+# edge, falling in one case and rising in the other, and phase 2 the next.
+set clock_tops {1.2 1.15 1.2 1.1 1.2 1.2 1.15 1.2}
+foreach {name rises falls} {
+    falling {50 50 150 50 50 50  50 50} {50 50  50 50 50 50 250 50}
+    rising  {50 50  50 50 50 50 250 50} {50 50 150 50 50 50  50 50}
+} {
+    check clock_edge_$name {
+        set figures [clock_ramped_phases $rises $falls $clock_tops]
+        set sum 0.0
+        foreach rise $rises fall $falls top $clock_tops {
+            set sum [expr {$sum + [clock_edge_of $rise $top] + [clock_edge_of $fall $top]}]
+        }
+        list [close_to [dict get $figures edge_ps] [clock_edge_of 250 1.15] 1e-6] \
+            [close_to [dict get $figures edge_mean_ps] [expr {$sum / 16}] 1e-6] \
+            [dict get $figures in_order]
+    } {1 1 1}
+}
+
+# ------------------------------------------------------------------------------
+# Phases short of the rails
+# ------------------------------------------------------------------------------
+
+set clock_fast  [lrepeat 8 50]
+set clock_rails [lrepeat 8 1.2]
+
+# Mean of real edges of 30 ps and edges counted as a period of 2.5 ns
+proc clock_edge_mean {real counted} {
+    expr {(30.0 * $real + 2500.0 * $counted) / ($real + $counted)}
+}
+
+# Every phase tops out at 0.9 V, under 80 % of the supply
+check  clock_short_all {
+    set figures [clock_ramped_phases $clock_fast $clock_fast [lrepeat 8 0.9]]
+    list [close_to [dict get $figures edge_ps] 2500 1e-9] [close_to [dict get $figures edge_mean_ps] 2500 1e-9] \
+        [within [dict get $figures fo_mhz] 400 1e-9] [dict get $figures in_order]
+} {1 1 1 1}
+
+# Phase 4 tops out at 0.95 V. It crosses half supply 31.6 ps into its rise
+# and 18.4 ps into its fall, so its gaps grow to 56.6 ps and the others stay
+# at 50 ps.
+check  clock_short_phase {
+    set figures [clock_ramped_phases $clock_fast $clock_fast [lreplace $clock_rails 4 4 0.95]]
+    set width [expr {(7 * 250 + 250 + 50 * (1 - 2 * 0.6 / 0.95)) / 8}]
+    list [close_to [dict get $figures edge_ps] 2500 1e-9] \
+        [close_to [dict get $figures edge_mean_ps] [clock_edge_mean 336 48] 1e-9] \
+        [close_to [dict get $figures gap_ps] 50 1e-6] [dict get $figures gap_pair] \
+        [close_to [dict get $figures width_pct] [expr {$width / 25}] 1e-6] \
+        [within [dict get $figures fo_mhz] 400 1e-9] [dict get $figures in_order]
+} {1 1 1 0 1 1 1}
+
+# One pulse of phase 4 tops out just under 80 % or exactly on it, where its
+# edges take 37.5 ps
+foreach {name top edge mean} [list \
+    under [expr {0.8 * $clock_vdd - 1e-6}] 2500 [clock_edge_mean 382 2] \
+    at    [expr {0.8 * $clock_vdd}]        37.5 [expr {(382 * 30 + 2 * 37.5) / 384}] \
+] {
+    check clock_short_pulse_$name {
+        set pulses [clock_ramp_pulses 4]
+        lset pulses 10 2 $top
+        set figures [clock_ramped_phases $clock_fast $clock_fast $clock_rails {} [dict create 4 $pulses]]
+        list [close_to [dict get $figures edge_ps] $edge 1e-6] [close_to [dict get $figures edge_mean_ps] $mean 1e-6]
+    } {1 1}
+}
+
+# Phase 4 never falls under 0.25 V, or exactly to 20 % of the supply, so
+# each of its 23 troughs between whole pulses misses two edges. Just under
+# 20 % its edges run from the base to 80 %.
+foreach {name base edge mean} [list \
+    over  0.25                             2500 [clock_edge_mean 336 46] \
+    at    [expr {0.2 * $clock_vdd}]        2500 [clock_edge_mean 336 46] \
+    under [expr {0.2 * $clock_vdd - 1e-6}] {}   {} \
+] {
+    check clock_short_trough_$name {
+        set figures [clock_ramped_phases $clock_fast $clock_fast $clock_rails [lreplace [lrepeat 8 0.0] 4 4 $base]]
+        if {$edge eq {}} {
+            set edge [expr {0.72 / (1.2 - $base) * 50}]
+            set mean [expr {(336 * 30 + 48 * $edge) / 384}]
+        }
+        list [close_to [dict get $figures edge_ps] $edge 1e-6] [close_to [dict get $figures edge_mean_ps] $mean 1e-6] \
+            [dict get $figures in_order]
+    } {1 1 1}
+}
+
+# ------------------------------------------------------------------------------
+# Tuning steps and plans
+# ------------------------------------------------------------------------------
+
+fails  clock_tuning_equal   {clock::tuning {{0.1 220 1} {0.2 250 1} {0.2 260 1}}} {NONE} {clock: VCTRL 0.2 V does not follow 0.2 V}
+fails  clock_tuning_short   {clock::tuning {{0.1 220 1} {0.2 250}}} {NONE} {clock: tuning step '0.2 250' is not vctrl, fo_mhz and in_order}
+fails  clock_tuning_first   {clock::tuning {{0.1 220} {0.2 250 1}}} {NONE} {clock: tuning step '0.1 220' is not vctrl, fo_mhz and in_order}
+fails  clock_tuning_long    {clock::tuning {{0.1 220 1} {0.2 250 1 1}}} {NONE} {clock: tuning step '0.2 250 1 1' is not vctrl, fo_mhz and in_order}
+fails  clock_tuning_empty   {clock::tuning {{0.1 220 1} {}}} {NONE} {clock: tuning step '' is not vctrl, fo_mhz and in_order}
+fails  clock_tuning_garbled {clock::tuning {{0.1 220 1} {0.2 25O 1}}} {NONE} {clock: tuning step '0.2 25O 1' holds '25O', not a number}
+check  clock_tuning_first_order {
+    dict get [clock::tuning [lreplace $clock_sweep 0 0 {0.1 220 0}]] monotonic
+} 0
+check  clock_tuning_two {
+    set result [clock::tuning {{0.1 220 1} {0.3 300 1}}]
+    list [dict get $result monotonic] [close_to [dict get $result kvco_mhz_per_v] 400]
+} {1 1}
+
+# A key given twice fails even with the same value
+foreach {name line number} {optional "ramp_ns 20" 5 required "fo_mhz 400" 5} {
+    fails clock_plan_twice_$name \
+        [list clock::read_plan [clock_write plan_twice_$name/clock.plan "$clock_plan$line\n"] {fo_mhz vctrl} {ramp_ns stop_ns}] \
+        {NONE} "clock: repeated [lindex $line 0] at clock.plan:$number"
+}
