@@ -403,6 +403,73 @@ check  post_pushing_plus {
 } {1 1}
 
 # ------------------------------------------------------------------------------
+# Phases short of the rails, whole periods and the pushing reference
+# ------------------------------------------------------------------------------
+
+# Phase 4 tops out at 0.9 V, under 80 % of the supply. Its half-supply
+# crossings move 16.7 ps into the pulse, so that gap 2 stays the least.
+check  post_phases_short {
+    set folder  [post_folder phases_short]
+    set widths  [lmap gap $post_gaps {expr {($post_period / 8 - $gap * 1e-12) / $post_period}}]
+    set trains  [post_trains $post_fixed $widths]
+    set columns [post_phase_columns $post_times $trains]
+    lset columns 4 [post_levels $post_times [lindex $trains 4] 0.0 0.9]
+    post_plan $folder phases [list "fo_mhz 400" "vdd 1.2" "from $post_from" "to $post_to"]
+    post_wave $folder phases $post_names [concat [list $post_times] $columns]
+    set figures [post_figures $folder phases]
+    list [llength [dict keys $figures]] [post_near $figures edge_ps 2500] [post_near $figures gap_ps 30] \
+        [dict get $figures gap_pair] [post_near $figures fo_mhz 400] [dict get $figures in_order]
+} {9 1 1 2 1 1}
+check  post_phases_supply {
+    set folder [post_copy $post_phases phases_supply phases.dat]
+    post_plan $folder phases [list "fo_mhz 400" "vdd 0" "from $post_from" "to $post_to"]
+    post_failure $folder phases {clock: supply of 0 V}
+} {1 1 0}
+check  post_phases_twice {
+    set folder [post_copy $post_phases phases_twice phases.dat]
+    post_plan $folder phases [list "fo_mhz 400" "vdd 1.2" "vdd 1.2" "from $post_from" "to $post_to"]
+    post_failure $folder phases {clock: repeated vdd at phases.plan:3}
+} {1 1 0}
+
+# Supply current with a ripple at the clock and a drift of 10 uA/ns, over a
+# window from 0.5 ns to 'to'
+proc post_current_window {name to} {
+    global post_times post_fixed post_names
+    set folder [post_folder $name]
+    post_plan $folder current [list "fo_mhz 400" "vdd 1.2" "from 5e-10" "to $to"]
+    set phase [lindex [post_phase_columns $post_times [post_trains $post_fixed]] 0]
+    set current [lmap t $post_times {expr {-3e-3 - 1e-3 * sin(2 * acos(-1) * 400e6 * $t + 0.7) - 1e4 * $t}}]
+    post_wave $folder current [list [lindex $post_names 0] i(Vdd)] [list $post_times $phase $current]
+    return $folder
+}
+
+# The window closes at 59.7 ns, 1.2 ns past the 24th rise, and the current
+# is taken from the first rise at 1 ns to the 24th at 58.5 ns, where the
+# drift adds 0.2975 mA
+check  post_current_partial {
+    set figures [post_figures [post_current_window current_partial 5.97e-08] current]
+    list [post_near $figures idd_ma 3.2975] [dict get $figures current_periods]
+} {1 23}
+
+# Two rises at 1 ns and 3.5 ns are one period, and one rise is none
+check  post_current_one_period {
+    set figures [post_figures [post_current_window current_one_period 3.6e-09] current]
+    list [post_near $figures idd_ma 3.0225] [dict get $figures current_periods]
+} {1 1}
+check  post_current_no_period {
+    post_failure [post_current_window current_no_period 3.4e-09] current {clock: 1 clock edges in the current window}
+} {1 1 0}
+
+# The supply comes back to a different frequency, above or below the
+# nominal one, and the shift is still taken against the nominal window
+foreach {name mhz shift} {back_high {500 502 510 496} 0.8 back_low {500 497 490 501} 0.6} {
+    check post_pushing_$name {
+        set figures [post_figures [post_pushing_case pushing_$name $mhz] pushing]
+        list [post_near $figures fo_back_mhz [lindex $mhz 2]] [post_near $figures shift_pct $shift]
+    } {1 1}
+}
+
+# ------------------------------------------------------------------------------
 # Broken runs
 # ------------------------------------------------------------------------------
 
