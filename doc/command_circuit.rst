@@ -110,6 +110,10 @@ The ramps start from zero everywhere, where the ring is exactly balanced, so
 cell 0 is seeded with 0.5 mV. A start counts as settled only where the mean
 periods of two windows of 100 ns, 300 ns apart, agree within 0.1%.
 
+The edge figure is the slowest 20-80% edge of any phase. A pulse whose top
+stays under 80% of VDD, or a trough that stays at or above 20%, has no such
+edge, and each missing edge is counted as one whole period.
+
 
 3. Figures on the schematic
 ===========================

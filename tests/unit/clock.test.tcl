@@ -560,9 +560,10 @@ proc clock_uneven {first stop width periods} {
 # Frequency limits
 # ------------------------------------------------------------------------------
 
-# Periods of 2.40 ns to 2.65 ns in turn, rising ramps of 100 ps and falling
-# ramps of 250 ps, so that 0.625 V, midway, is crossed 50 ps into each rise
-set clock_uneven_pulses [clock_uneven 1000 100000 1100 {2400 2650 2500 2350 2600}]
+# Periods of 2.35 ns to 2.65 ns in turn, none of them the mean, rising ramps
+# of 100 ps and falling ramps of 250 ps, so that 0.625 V, midway, is crossed
+# 50 ps into each rise
+set clock_uneven_pulses [clock_uneven 1000 100000 1100 {2400 2650 2550 2350 2600}]
 set clock_uneven_rises  {}
 foreach pulse $clock_uneven_pulses {
     set t [expr {[lindex $pulse 0] + 50e-12}]
@@ -675,6 +676,32 @@ foreach {name widths} {least_last {280 270 294.5} least_first {294.5 270 280}} {
         list [expr {abs([dict get $figures gap_ps] - 18) < 1e-3}] [dict get $figures gap_pair]
     } {1 3}
 }
+
+# The least gap lies across an end of the window. Phase 7 keeps a gap of
+# 12.5 ps to phase 0 only on its 21st pulse, which falls at 53.4875 ns, and
+# the window closes at 53.495 ns, before phase 0 rises at 53.5 ns. Phase 0
+# overlaps phase 1 by 20 ps only on its first pulse, and the window opens
+# at 1.32 ns, after phase 1 has risen at 1.3125 ns.
+foreach {name phase widths from to pair gap} [list \
+    closing 7 [concat [lrepeat 20 270] 300 [lrepeat 3 270]] 0       53.495e-9 7 12.5 \
+    opening 0 [concat 332.5 [lrepeat 23 270]]               1.32e-9 $clock_to 0 -20 \
+] {
+    check clock_gap_$name {
+        set figures [clock_phases_window [clock_eight $clock_gaps [dict create $phase $widths]] $from $to]
+        list [expr {abs([dict get $figures gap_ps] - $gap) < 1e-3}] [dict get $figures gap_pair]
+    } [list 1 $pair]
+}
+
+# The window opens at 2 ns, inside the first pulse of phase 3, after the
+# first pulses of phases 0 to 2 and before those of phases 4 to 7
+check  clock_width_window {
+    set sum 0.0
+    foreach gap $clock_gaps count {23 23 23 23 24 24 24 24} {
+        set sum [expr {$sum + $count * (312.5 - $gap)}]
+    }
+    set figures [clock_phases_window [clock_eight $clock_gaps] 2e-9 $clock_to]
+    close_to [dict get $figures width_pct] [expr {$sum / 188 / 25}] 1e-9
+} 1
 
 # Phases 1 and 5 alternate 300 ps with 320 ps and 290 ps with 335 ps, the
 # longer pulse first or second. Phase 1 loses its first pulse to the window,
