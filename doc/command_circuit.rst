@@ -142,6 +142,10 @@ starts, named ramp_low, ramp_high and seeded. A start whose plan stops before
 the end of its run without being over, or whose windows would reach back into
 the ramp, makes the post script fail.
 
+The edge figure is the slowest 20-80% edge of any phase. A pulse whose top
+stays under 80% of VDD, or a trough that stays at or above 20%, has no such
+edge, and each missing edge is counted as one whole period.
+
 
 3. Figures on the schematic
 ===========================
