@@ -593,3 +593,84 @@ because the decoupling of the command circuit has not been drawn.
 
 **T5.** Not covered yet. It belongs to the startup and pushing benches of the
 command-circuit step.
+
+
+5. Review of the revision after the first schematic
+===================================================
+
+The findings on the revision of the command circuit after its first
+schematic are those of the document "Design review of the first plan",
+section "Review of the revision after the first schematic". The fixes are in
+"blotile architecture", sections 1.2.1, 7 and 9. The findings are listed in
+the following table, and their status is explained in section 5.1.
+
+.. list-table:: Findings on the revision after the first schematic
+   :header-rows: 1
+   :widths: 5 27 8 27 21 12
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - U1
+     - The chain alone gives +14 ps to +33 ps of gap on ideal pulses, so a
+       gap window of 0 to 20 ps with XNOR widths within 5% of To/8 fails
+       at ff_cold and 300 MHz and reaches 45.5 ps at the ss/bcs crossing,
+       while every sub-rule holds.
+     - serious
+     - The gap is budgeted once, and the core is sized for the largest gap
+       of the budget before the chain is sized.
+     - The filter-core resize and phase revision, under
+       ``npath_bpf:spec:phase_gap/schematic`` and
+       ``unbuilt:crossings_schematic``.
+     - Not covered yet
+   * - U2
+     - Loads in triode at the greatest current saturate at the least
+       current of the 5:1 span, where the replica loop's margin fell from
+       54 to 21 degrees at ss_hot on the first schematic.
+     - serious
+     - Loop gain and margin held at each corner's least and greatest
+       current, at the corner's supply and 60 mV below it.
+     - The ring and bias revision, under ``unbuilt:study:pushing``.
+     - Not covered yet
+   * - U3
+     - The levers bring the runs back to the plan's recount of about
+       41,200 ns, which at the first schematic's 0.36 s per ns is still
+       about 250 CPU minutes.
+     - serious
+     - Settled starts, 20-period windows, samples from the settled state,
+       early-stopping starts, the cost per simulated ns measured by part,
+       and a device budget for the revisions.
+     - The budget report (sections 7 and 8) and the CI runs it names, under
+       ``unbuilt:budget_report`` while CI exceeds its limit.
+     - Partly covered
+   * - U4
+     - The third-mode seed has no fundamental component, so the third mode
+       can hold steady past two windows 300 ns apart. A start that stops
+       once its windows agree would print a failure that the full run
+       would have passed.
+     - medium
+     - A start stops early only where both agreeing windows show the
+       phases in order, and otherwise runs to 1000 ns after its ramp.
+     - ``clock::start``, shared by the startup deck and its post script,
+       and the tests of ``clock.test.tcl`` and ``clock_post.test.tcl``
+       on synthetic runs and on a behavioural ring with a steady third
+       mode.
+     - Covered
+
+5.1 Status
+----------
+
+**U3.** Partly covered. The clocked benches (phases, current and pushing)
+start from a settled state of the corner and Fo, written by ``make char``,
+and time 20 periods. Pushing reads each supply level from a state settled at
+that supply, because the swing reference filter settles with about 800 ns
+after a supply step. The cost per simulated ns and the CI times are in the
+budget report, sections 7 and 8.
+
+**U4.** Covered. On the schematic at ff_cold, the seeded start showed two
+windows that agreed from 650 ns after the start with the phases out of
+order, so a rule on the windows alone would have stopped it there. The new
+startup deck ran it to 1000 ns.
