@@ -125,7 +125,8 @@ proc clocked::run {kind} {
     if {$kind ni $kinds} {
         error "clocked: bench '$kind' is not one of [join $kinds {, }]"
     }
-    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER SIGNOFF_FO_MHZ SIGNOFF_VDD} {
+    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER SIGNOFF_FO_MHZ SIGNOFF_VDD
+            SIGNOFF_TEMP} {
         if {![info exists env($name)] || $env($name) eq ""} {
             error "clocked: $name is not set"
         }
@@ -149,7 +150,7 @@ proc clocked::run {kind} {
 
     lassign [start $state_path $netlist $sample $vdd] used ic start_v settle runs
     set log [simulate $kind $folder $ic [dict create vdd $vdd fo_mhz $fo_mhz settle $settle \
-        start_v $start_v runs $runs]]
+        start_v $start_v runs $runs temp_c $env(SIGNOFF_TEMP)]]
     set figures [dict merge [printed $log {vctrl_v tune_error_pct tune_runs}] \
         [clock_post::$kind $folder]]
     dict set figures state_used $used
@@ -227,7 +228,7 @@ proc clocked::settled_pushing {folder levels fo_mhz} {
         set state [dict get $levels $level]
         set log [simulate phases [file join $folder $level] [ic_lines $state] \
             [dict create vdd [dict get $state vdd] fo_mhz $fo_mhz settle $settle_state \
-            start_v [dict get $state vctrl] runs 1]]
+            start_v [dict get $state vctrl] runs 1 temp_c $::env(SIGNOFF_TEMP)]]
         set printed [printed $log {vctrl_v tune_error_pct tune_runs}]
         if {$level eq "nominal"} {
             set figures [dict merge $figures $printed]

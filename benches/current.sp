@@ -9,18 +9,20 @@
 .param fo_mhz   = 500
 .param settle   = 20n
 .param periods  = 20
+.param temp_c   = -1000
 .param start_v  = 0
 .param runs     = 2
 
 .csparam vdd_cs         = {vdd}
 .csparam fo_target      = {fo_mhz}
 .csparam tune_from      = {settle}
-.csparam tune_to        = {settle + (periods + 1) * 1e-6 / fo_mhz}
-.csparam tune_search    = {settle + (periods + 1) * 1e-6 / fo_mhz}
-.csparam tune_stop      = {settle + (periods + 1) * 1e-6 / fo_mhz}
+.csparam tune_to        = {settle + (periods + 1) * 1.25e-6 / fo_mhz}
+.csparam tune_search    = {settle + (periods + 1) * 1.25e-6 / fo_mhz}
+.csparam tune_stop      = {settle + (periods + 1) * 1.25e-6 / fo_mhz}
 .csparam tune_periods   = {periods}
 .csparam tune_runs_most = {runs}
 .csparam tune_start_v   = {start_v}
+.csparam tune_temp_c    = {temp_c}
 
 * ------------------------------------------------------------------------------
 * Block and sources

@@ -15,12 +15,13 @@
 .param settle   = 20n
 .param hold     = 150n
 .param periods  = 20
+.param temp_c   = -1000
 .param start_v  = 0
 .param runs     = 2
 .param step     = 60m
 .param edge     = 1n
 
-.param window   = {(periods + 1) * 1e-6 / fo_mhz}
+.param window   = {(periods + 1) * 1.25e-6 / fo_mhz}
 .param t1       = {settle + window}
 .param t2       = {t1 + hold + window}
 .param t3       = {t2 + hold + window}
@@ -35,6 +36,7 @@
 .csparam tune_periods   = {periods}
 .csparam tune_runs_most = {runs}
 .csparam tune_start_v   = {start_v}
+.csparam tune_temp_c    = {temp_c}
 .csparam t1_cs          = {t1}
 .csparam t2_cs          = {t2}
 .csparam t3_cs          = {t3}

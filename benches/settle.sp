@@ -12,6 +12,7 @@
 .param fo_mhz   = 500
 .param settle   = 400n
 .param periods  = 50
+.param temp_c   = -1000
 .param start_v  = 0
 
 .csparam vdd_cs         = {vdd}
@@ -23,6 +24,7 @@
 .csparam tune_periods   = {periods}
 .csparam tune_runs_most = {start_v > 0 ? 1 : 3}
 .csparam tune_start_v   = {start_v}
+.csparam tune_temp_c    = {temp_c}
 
 * ------------------------------------------------------------------------------
 * Block and sources

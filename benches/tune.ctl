@@ -16,14 +16,20 @@
 * Start from the state or the table of the corner
 * ------------------------------------------------------------------------------
 
-* The operating point gives the temperature. Every vector of the search is
-* then kept in the const plot, because those made in one run's plot are
-* lost to the next.
-op
-let corner_temp = v(tsense)
-set tune_temp = $&corner_temp
+* The corner's temperature comes from tune_temp_c where the deck gives it,
+* and otherwise from the operating point, which need not converge at a
+* supply level away from the state's. Every vector of the search is kept
+* in the const plot, because those made in one run's plot are lost to the
+* next.
+let corner_temp = tune_temp_c
+if corner_temp lt -273
+  op
+  let corner_temp = v(tsense)
+  set tune_temp = $&corner_temp
+  setplot const
+  let corner_temp = $tune_temp
+end
 setplot const
-let corner_temp = $tune_temp
 let vhalf = vdd_cs / 2
 let tab_v = tab_v_tt
 let tab_f = tab_f_tt

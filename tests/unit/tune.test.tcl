@@ -35,7 +35,7 @@ proc tune_table {typical hot cold} {
 # The printed vctrl_v, tune_error_pct and tune_runs of one run of the ring
 # with the frequency law in MHz of v(ctl), tuned to target MHz. The timing
 # window is periods of the target long.
-proc tune_run {name law target table {temp 27} {periods 60} {runs 3} {start 0} {tail 0}} {
+proc tune_run {name law target table {temp 27} {periods 60} {runs 3} {start 0} {tail 0} {temp_c -1000}} {
     global root tune_dir tune_cases
     set folder [file join $tune_dir $name]
     file delete -force $folder
@@ -47,7 +47,7 @@ proc tune_run {name law target table {temp 27} {periods 60} {runs 3} {start 0} {
     close $channel
     set channel [open [file join $folder ring.sp] w]
     puts -nonewline $channel [string map [list @LAW@ $law @TARGET@ $target @TEMP@ $temp @PERIODS@ $periods \
-        @RUNS@ $runs @START@ $start @TAIL@ $tail] $deck]
+        @RUNS@ $runs @START@ $start @TAIL@ $tail @TEMPC@ $temp_c] $deck]
     close $channel
     set channel [open [file join $folder table.inc] w]
     puts -nonewline $channel $table
@@ -212,5 +212,21 @@ foreach {corner temp typical hot cold} [list \
         list [dict get $figures tune_runs] [tune_near $figures vctrl_v 0.5 1e-6]
     } {1 1}
 }
+
+# A temperature given by the deck picks the table without an operating
+# point, whatever the simulator's temperature.
+check  tune_corner_given {
+    set figures [tune_run corner_given $tune_linear 2000 \
+        [tune_table [tune_line 1000 2000 1.1] $tune_exact [tune_line 1000 2000 0.9]] 27 60 3 0 0 125]
+    list [dict get $figures tune_runs] [tune_near $figures vctrl_v 0.5 1e-6]
+} {1 1}
+
+# A temperature given by the deck picks the table without an operating
+# point, whatever the simulator's temperature.
+check  tune_corner_given {
+    set figures [tune_run corner_given $tune_linear 2000 \
+        [tune_table [tune_line 1000 2000 1.1] $tune_exact [tune_line 1000 2000 0.9]] 27 60 3 0 0 125]
+    list [dict get $figures tune_runs] [tune_near $figures vctrl_v 0.5 1e-6]
+} {1 1}
 
 file delete -force $tune_dir

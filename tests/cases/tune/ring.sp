@@ -8,6 +8,7 @@
 * copy of benches/tune.ctl beside this deck.
 .param fo_mhz  = @TARGET@
 .param settle  = 5n
+.param temp_c  = @TEMPC@
 .param periods = @PERIODS@
 
 .csparam vdd_cs         = 1.2
@@ -19,6 +20,7 @@
 .csparam tune_periods   = {periods}
 .csparam tune_runs_most = @RUNS@
 .csparam tune_start_v   = @START@
+.csparam tune_temp_c    = {temp_c}
 
 * ------------------------------------------------------------------------------
 * Ring
