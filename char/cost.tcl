@@ -28,6 +28,12 @@ namespace eval cost {
     # VCTRL = 0.4 V there. Its ring still runs, so these two points come from
     # the ring alone (fourth review: 299.4 MHz at 0.1 V, 476.4 MHz at 0.3 V).
     variable ring_only {ff_cold {0.1 299.4 0.3 476.4}}
+
+    # At ff_cold and 500 MHz (0.33 V, below the table) the phases switch at
+    # the corner's supply and 60 mV below it but stop 60 mV above it, so CK
+    # stops and the start-up bypass closes again. The table's first point
+    # (553 MHz at 0.4 V) gives the block with its phases running.
+    variable settle_targets {tt {500 300} ss_hot {500 300} ff_cold {500 553}}
 }
 
 # ------------------------------------------------------------------------------
@@ -612,8 +618,9 @@ proc cost::settle_runs {corner} {
     variable vdd_step
     variable step_start
     variable step_stop
+    variable settle_targets
     set runs {}
-    foreach target {500 300} {
+    foreach target [dict get $settle_targets $corner] {
         set vctrl [format %.5f [vctrl $corner $target]]
         foreach {sense step} [list up $vdd_step down -$vdd_step] {
             lappend runs [list settle_${corner}_${target}_$sense $corner step.sp \
@@ -684,7 +691,8 @@ proc cost::part_runs {} {
     }
 
     set runs {}
-    foreach {part deck settings} [list vco vco.sp $ring xor xor.sp $bank core core.sp $core \
+    foreach {part deck settings} [list vco vco.sp $ring xor xor.sp $bank \
+            converters converters.sp $bank gates gates.sp $bank core core.sp $core \
             fixed fixed.sp $fixed] {
         foreach length [list $short $long] {
             lappend runs [list part_${part}_[ns $length] tt $deck \
@@ -795,8 +803,17 @@ proc cost::main {arguments} {
             error "cost: unknown group $group"
         }
     }
-    if {$arguments ne "count"} {
-        headers {tt ss_hot ff_cold}
+    # With -keep the headers of an earlier call are used, so that no
+    # operating points run beside simulations still going.
+    set corners {tt ss_hot ff_cold}
+    set missing [expr {!$keep}]
+    foreach corner $corners {
+        if {[catch {header_folder $corner}]} {
+            set missing 1
+        }
+    }
+    if {$arguments ne "count" && $missing} {
+        headers $corners
     }
     set span [expr {($long - $short) * 1e9}]
     foreach group $arguments {
