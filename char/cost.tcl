@@ -585,7 +585,17 @@ proc cost::settle {folder step} {
     }
     set average [expr {max(1, round(20e-9 * $f0 * 0.5e6))}]
     set held [band_times $time $fo $step $final $bands $average]
+    # Phases that stop let CK stop, and the start-up bypass then closes again,
+    # so such a run does not show the working block.
+    set supply [clock::column $wave v(vdd)]
+    set g0 [clock::column $wave v(xdut.g0)]
+    set g0_rises [clock::crossings [clock::column $wave time] $g0 [expr {0.5 * [lindex $supply 0]}] \
+        rise 0 [lindex $time end]]
+    set phases_end [expr {[llength $g0_rises] > 0 ? [lindex $g0_rises end] : 0}]
+    set hold_peak [tcl::mathfunc::max {*}[clock::column $wave v(xdut.xvco.hold)]]
+
     set result [dict create f0 $f0 final $final tau $tau amplitude $amplitude rms $rms \
+        phases_end $phases_end hold_peak $hold_peak \
         last_200 [clock::mean $tail] bands $held average $average \
         shift_pct [expr {100 * ($final / $f0 - 1)}]]
 
@@ -730,6 +740,11 @@ proc cost::report_settle {corner keep} {
     set lines {}
     foreach folder [launch [settle_runs $corner] $keep] {
         set figures [settle $folder $step_start]
+        set stop [expr {[dict get $figures phases_end] < $cost::step_stop - 50e-9}]
+        if {$stop} {
+            lappend lines [format "%-26s phases stopped at %.0f ns, HOLD rose to %.3f V: not the working block" \
+                [file tail $folder] [expr {[dict get $figures phases_end] * 1e9}] [dict get $figures hold_peak]]
+        }
         set bands {}
         foreach value [dict get $figures bands] {
             lappend bands [expr {$value < 0 ? "not held" : [format %.0f [expr {$value * 1e9}]]}]
