@@ -185,3 +185,232 @@ time on 8 cores, and 109 s of wall time and 135 s of CPU time with every
 process held to two cores by taskset. Both ended with 507 tests passed and
 SIGNOFF OPEN. The tests take about 37 s of CPU time, against about 28 s
 before this step.
+
+
+7. Cost per simulated ns by part
+================================
+
+Every part of the block was run alone and the whole block under each
+simulator setting, at tt with VCTRL = 0.48211 V from the committed table
+(Fo = 500.33 MHz), one ngspice thread and ``tran 50p T 0 50p`` unless a
+setting says otherwise. The cost of 100 ns is the difference between a run of
+250 ns and one of 350 ns from the same start, so that neither the operating
+point nor the start counts. The decks are in ``char/cost/`` and every figure
+of this section is printed by ``tclsh char/cost.tcl cost parts`` (add
+``-keep`` to report on runs already made) at commit f5576b9.
+
+Other workers' ngspice runs shared the 8 cores throughout (load average 3.2
+to 20 at the start and end of the runs). The counters of ngspice's ``rusage
+all`` are exact and repeat, but the CPU time of two identical runs of the
+whole block differed by 30% (1.92 ms and 1.45 ms an iteration), and the
+difference of two such times is worse still (470 ms and 160 ms per ns).
+Each cost is therefore given twice: as the difference of the two CPU times,
+and as the iterations per ns of that difference times the CPU time an
+iteration of the longer run, which is the steadier figure. ngspice's own
+load time exceeded the CPU time in some runs, so it is not used.
+
+
+7.1 Instances
+-------------
+
+The MOSFET instances of each part of the schematic are given in the
+following table. An instance with ng > 1 is one instance to ngspice.
+
+===========================================  ========
+Part                                         MOSFETs
+===========================================  ========
+Ring, 8 delay cells                          40
+Bias: replica, OTAs, V-to-I, start-up        48
+Converters, 8 of 13                          104
+XNOR gates, 8 of 8                           64
+Buffer chains, 8 of 6, and the CK inverter   50
+Filter core, 8 switches                      8
+Whole block                                  314
+===========================================  ========
+
+
+7.2 Parts
+---------
+
+The ring was run with its bias and unloaded outputs, and CK tied high so
+that the start-up bypass stays released. The converters, the converters with
+their gates, and the whole ``xor_bank`` were driven by ideal sines at Fo/2
+with the ring's levels (0.857 V to 1.200 V at R0P), VBN (0.438 V) and Fo
+taken from the block and the phases of the ring, with 20 fF on each
+converter output, 5 fF on each gate output and 60 fF on each phase. The
+core had ideal clocks of 30 ps edges as in bench ``tones_core``. The block without bias is the ring, ``xor_bank`` and core
+with VPG and VBN held by sources at the block's settled values, which is how
+the plan's probe was built. The figures are given in the following table.
+
+=======================  =======  ======  ========  ==========  ==========  =========  ===========
+Part                     MOSFETs  Points  Rejected  Iterations  Iterations  CPU an     Cost
+                                  per ns            per point   per ns      iteration  (ms per ns)
+                                                                            (ms)
+=======================  =======  ======  ========  ==========  ==========  =========  ===========
+Ring and bias (526 MHz)  88       20.0    0%        3.75        75.0        0.408      31 (31)
+Converters               104      20.0    0%        3.99        79.8        0.478      38 (44)
+Converters and gates     168      20.0    0%        4.91        98.2        0.825      81 (96)
+xor_bank                 218      56.6    32.5%     4.17        235.8       1.213      286 (382)
+filter_core              8        72.8    11.8%     2.64        192.4       0.057      11 (9)
+Block without bias       266      55.6    31.4%     4.24        235.8       1.399      330 (240)
+Whole block              314      56.2    31.4%     4.22        237.3       1.915      455 (470)
+Whole block, repeat      314      56.2    31.4%     4.22        237.3       1.453      345 (160)
+=======================  =======  ======  ========  ==========  ==========  =========  ===========
+
+
+The cost is the iterations per ns times the CPU time an iteration, with the
+difference of the CPU times in parentheses. A step of 20 points per ns is
+the 50 ps limit, so the ring, the converters and the gates never shorten it
+and no point is rejected. The buffer chains do: once the chains drive the
+phases, the bank and the whole block take 56 points per ns, of which 31% are
+rejected, and the block runs at exactly the rate of its bank with or without
+the bias circuit. The core alone takes more points than the block because
+its ideal pulses put breakpoints at every edge, but it has only 8 MOSFETs.
+
+
+7.3 Simulator settings
+----------------------
+
+The whole block under each setting is given in the following table. Fo is
+measured over 150 ns to 350 ns from the ring's differential crossings.
+
+=============  ======  ========  ==========  ==========  ===========  ========  ========
+Setting        Points  Rejected  Iterations  Iterations  Cost         Fo (MHz)  Fo shift
+               per ns            per point   per ns      (ms per ns)
+=============  ======  ========  ==========  ==========  ===========  ========  ========
+trap, trtol 7  56.2    31.4%     4.22        237.3       345 to 455   500.326
+trtol 15       24.5    11.6%     4.98        122.0       188 (125)    499.959   -0.073%
+step 25 ps     56.3    14.9%     4.16        233.9       353 (392)    500.652   +0.065%
+step 100 ps    55.5    31.5%     4.24        235.6       354 (392)    500.321   -0.001%
+gear           95.0    33.5%     3.96        376.1       589 (671)    500.109   -0.043%
+=============  ======  ========  ==========  ==========  ===========  ========  ========
+
+
+The step of 50 ps does not bind on the whole block, so 100 ps changes
+nothing, and 25 ps only turns rejected points into accepted ones (56.3 points
+per ns, of which 14.9% rejected, against 31.4%). It moved Fo by +0.065%,
+which is the size of the step error of the 50 ps runs. Gear costs 58% more.
+A trtol of 15 halves the iterations per ns, against the 11% saving that the
+plan's probe showed, and moves Fo by -0.073% (-0.14% against the 25 ps run).
+It may be used only once the step-halving check of the tones bench passes
+with the real clock at that setting, which has not been run.
+
+
+7.4 Cost per MOSFET
+-------------------
+
+Every part costs between 4.6 us and 6.1 us of CPU time per MOSFET and
+iteration (ring and bias 4.6, converters 4.6, converters and gates 4.9, bank
+5.6, block without bias 5.3, whole block 4.6 to 6.1, the spread of the
+machine). The cost of a run is therefore the number of instances times the
+iterations per ns that the fastest edges set, times about 4.9 us. For the
+first schematic that is 314 x 237.3 x 4.9 us = 0.37 s per ns, or 1.16 ms per
+ns for each MOSFET, which is the 1.15 ms that the CI run of 0.36 s per ns
+gives.
+
+The figure of 1.15 ms against the probe's 0.84 ms is a difference of rate,
+not of devices. The bias circuit adds 48 instances but no time point, so it
+costs 15% of the block, and the block without it still costs 5.3 us an
+instance and iteration at 236 iterations per ns. At the same cost an
+iteration, the probe's 0.84 ms means about 170 iterations per ns, 28% fewer,
+which can only come from the edges of its own converters, static XORs of 12
+transistors and drivers. The probe's deck was not kept, so its rate was not
+measured. The spread of 30% in CPU time
+between identical runs on a shared machine is as large as the difference
+itself, so a comparison of costs per ns across machines or days must use the
+counters.
+
+
+7.5 Device budget
+-----------------
+
+At 4.9 us per MOSFET and iteration, 0.14 s per ns allows 28,600 MOSFET
+iterations per ns. The first schematic uses 74,500 (314 x 237.3). No device
+count meets the budget at the rate of the present chains with trtol = 7,
+because it would allow only 120 instances. With trtol = 15 (122 iterations
+per ns), the whole block may hold 234 instances, which the revisions of the
+ring and bias and of the phases must keep within the following table.
+
+===========================================  =====  ========
+Part                                         Now    Budget
+===========================================  =====  ========
+Ring, 8 delay cells                          40     40
+Bias: replica, OTAs, V-to-I, start-up        48     40
+Converters                                   104    48
+XNOR gates                                   64     48
+Buffer chains and the CK inverter            50     50
+Filter core                                  8      8
+Whole block                                  314    234
+Iterations per ns (trtol = 15)               122    122
+===========================================  =====  ========
+
+Every instance is evaluated at every iteration, so a device in the quiet bias
+circuit costs as much as one in a chain, and a part may take instances from
+another only if the total stays within 234. A revision whose chains or
+switches have faster edges raises the rate, and the budget then falls in
+proportion. Each revision is measured with ``tclsh char/cost.tcl cost parts``
+against the 122 iterations per ns and the 234 instances. The 4.9 us is a
+figure of this machine, so the budget holds on the CI machine only if its
+cost an iteration is no higher.
+
+
+7.6 Settling of the bias loops
+------------------------------
+
+The settle of each supply level of the pushing bench and the hold of each
+step of the tuning bench are set by the bias loops. The block was started as
+bench ``phases`` starts it, with VCTRL from the table, stepped at 300 ns by
+60 mV on VDD or by 0.1 V on VCTRL with an edge of 1 ns, and run to 2,500 ns
+(deck ``char/cost/step.sp``, ``tclsh char/cost.tcl settle_ss_hot settle_tt
+settle_ff_cold`` at commit f5576b9). Fo is taken period by period from the
+rising crossings of R0P - R0N. The time constant is a fit of one exponential
+to Fo from 200 ns after the step, and the settle times are those after which
+a 20 ns running mean of Fo stays within 0.05% and 0.01% of the fitted final
+value. The figures are given in the following table. Below 0.4 V the ff_cold
+table has no point, so its 500 MHz runs use 0.33081 V from ring-only timing.
+
+=======  =====  ==========  ======  =========  ========  =======  ====  =====  =======
+Corner   Fo     VCTRL (V)   Step    Fo before  Fo final  Shift    tau   0.05%  0.01%
+         (MHz)                      (MHz)      (MHz)              (ns)  (ns)   (ns)
+=======  =====  ==========  ======  =========  ========  =======  ====  =====  =======
+ss_hot   500    0.89651     +60 mV  499.994    520.248   +4.051%  783   954    > 2,200
+ss_hot   500    0.89651     -60 mV  499.994    473.560   -5.287%  734   651    1,813
+ss_hot   300    0.21369     +60 mV  293.543    294.234   +0.236%  612   674    1,701
+ss_hot   300    0.21369     -60 mV  293.543    291.875   -0.568%  624   764    1,813
+ss_hot          0.5 to 0.6  +0.1 V  403.059    435.166   +7.966%        81     109
+tt       500    0.48211     +60 mV  500.330    503.438   +0.621%  739   858    2,161
+tt       500    0.48211     -60 mV  500.330    496.747   -0.716%  759   872    > 2,200
+tt       300    0.15626     -60 mV  302.224    301.524   -0.232%  724   918    > 2,200
+ff_cold  500    0.33081     -60 mV  501.082    499.302   -0.355%  616   687    1,965
+ff_cold  553    0.4         -60 mV  553.196    551.025   -0.393%  579   683    1,928
+=======  =====  ==========  ======  =========  ========  =======  ====  =====  =======
+
+Four time constants of the slowest case are 3.1 us. The slow tail is the
+swing reference. Its filtered node REFF settles with a time constant of
+0.58 us (ff_cold) to 0.82 us (ss_hot), that of the rhigh filter resistor
+into the cmim to VDD. The mirror device that draws IREF through the swing
+resistor carries about 0.7% more current with 60 mV more drain voltage, so
+VDD - REFF moves by about 3.5 mV after the step, and it does so through that
+filter. RTAIL, RTAILF and TREF follow
+it through the replica loop with the same time constant, VPG and VBN come
+within 0.1 mV of their final levels about 250 ns after the step, and IREFF,
+VG and SRC return with about 55 ns.
+Fo first overshoots (521.0 MHz 100 ns after the +60 mV step at ss_hot and
+500 MHz) and comes back within about 150 ns, and the slow tail then carries
+0.1% to 0.15% of Fo. A settle of 150 ns, as the pushing bench has, therefore
+reads each shifted level about 0.1% off its final value. The recount of the
+plan counted pushing runs of 782 ns to 1,048 ns with three settles of four
+loop time constants. With four time constants of 2.3 us to 3.1 us, a pushing
+run would need about 10 us, unless the slow tail is made small enough that
+the fast loops set the settle.
+
+The step of VCTRL is not exponential. Fo dips to 379.6 MHz in the first
+10 ns, overshoots to 454.0 MHz 30 ns after the step, rings with a period of
+about 50 ns and holds 0.01% after 109 ns, while REFF moves by only 0.05 mV.
+The tuning bench's hold of 110 ns is therefore just long enough at 0.01%.
+
+In three runs the step of +60 mV stopped every phase: tt at 300 MHz (the last
+rise of G0 64 ns after the step) and ff_cold at 500 MHz and at 0.4 V (within
+4 ns). CK then stops, HOLD rises to VDD through its pull-up and the start-up
+bypass closes again, so those runs do not show the working block and are
+left out of the table. The 300 MHz run at ff_cold was not made.
