@@ -140,6 +140,10 @@ proc clocked::run {kind} {
     set channel [open $env(SIGNOFF_NETLIST)]
     set netlist [read $channel]
     close $channel
+    # signoff sim --at gives 500.0 where the limits give 500
+    if {[string is double -strict $fo_mhz] && $fo_mhz == round($fo_mhz)} {
+        set fo_mhz [expr {int(round($fo_mhz))}]
+    }
     set state_path [file join $root benches state ${corner}_$fo_mhz.ic]
     if {$kind eq "pushing" && !$sample} {
         set levels [levels $state_path $netlist $vdd]
