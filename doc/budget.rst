@@ -92,16 +92,16 @@ The runs that this step added, with their cost, are listed in the following
 table. The tones runs of ``make char`` and of the tones checks do not run in
 CI.
 
-===========================================  ========  =========  ======  ========
-Run                                          Where     Simulated  Step    CPU (s)
-===========================================  ========  =========  ======  ========
-tones_core, short form, one corner and Fo    make char 800 ns     50 ps   18.5
-tones_core, sweep, one tone                  make char 800 ns     50 ps   18.5
-tones_core, half step                        make char 800 ns     25 ps   25.7
-tones_core, settle of 800 ns                 make char 1,200 ns   50 ps   26.9
-Q-formula check, ideal switches, one Fo      CI        683 ns     50 ps   0.25
-Review case R1, 8 kit switches, schematic    CI        800 ns     50 ps   4.7
-===========================================  ========  =========  ======  ========
+===========================================  =========  =========  ======  ========
+Run                                          Where      Simulated  Step    CPU (s)
+===========================================  =========  =========  ======  ========
+tones_core, short form, one corner and Fo    make char  800 ns     50 ps   18.5
+tones_core, sweep, one tone                  make char  800 ns     50 ps   18.5
+tones_core, half step                        make char  800 ns     25 ps   25.7
+tones_core, settle of 800 ns                 make char  1,200 ns   50 ps   26.9
+Q-formula check, ideal switches, one Fo      CI         683 ns     50 ps   0.25
+Review case R1, 8 kit switches, schematic    CI         800 ns     50 ps   4.7
+===========================================  =========  =========  ======  ========
 
 ``make char`` runs the short form at three corners and three Fo, 16 sweep runs
 and three more for the checks, about 28 runs or 9 CPU minutes of simulation,

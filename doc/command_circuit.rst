@@ -80,32 +80,55 @@ npath_bpf      314     46
 2. Benches
 ==========
 
-Each clocked bench tunes to its Fo with the block ``benches/tune.ctl``. It
-starts from the VCTRL table ``benches/vco_table.inc`` of the corner, which
-``char/vco.tcl`` writes from bench ``tuning``, times phase 0 over 50 periods
-after a settle of 150 ns, and makes at most two corrections (the table slope,
-then a secant, with a bisection where the slope is flat or falling or the
-step leaves 0.1 V to 1.0 V). It prints the control it used and the remaining
-tuning error. Every run starts from the operating point with the ring kicked
-into its fundamental mode and the start-up bypass released. The waveforms go
-to ``measure/clock_post.tcl``, which prints the figures. The benches are
-listed in the following table.
+The clocked benches (phases, current and pushing) are run by
+``benches/clocked.tcl``, which signoff calls as a command for each corner,
+Fo and mismatch sample. It starts the run from the settled state of the
+corner and Fo in ``benches/state/``, the voltage of every node of the command
+circuit at the end of a settled run, which ``char/state.tcl`` (``make
+char``) writes from bench ``settle``. Each state names the checksum of the
+netlist it was taken from and its supply and control. A state of another
+netlist, supply or control is refused, and the run then starts from the
+operating point with the ring kicked into its fundamental mode and the
+start-up bypass released, as a faulted netlist does. A state of the same
+netlist that names a node the netlist lacks, or lacks one of its nodes, fails
+the run.
+
+From a state the block ``benches/tune.ctl`` runs at the state's control,
+settles for 20 ns and times phase 0 over at least 20 periods. It accepts the
+run within 0.5% of Fo and otherwise makes one secant step from the same
+state. From the kick it starts at the VCTRL table ``benches/vco_table.inc``
+(``char/vco.tcl``), settles for 150 ns and makes at most two corrections
+(the table slope, then a secant, with a bisection where the slope is flat or
+falling or the step leaves 0.1 V to 1.0 V). It keeps the timed run nearest
+Fo, not the last, and prints its control and tuning error. A mismatch sample
+starts from the nominal state, settles for 130 ns and is timed without
+retuning, and a sample more than 2% off its Fo prints its gap apart and
+fails the row. The benches are listed in the following table.
 
 =========  ===================================================  ==============
 Bench      Method                                               Simulated
 =========  ===================================================  ==============
-tuning     VCTRL from 0.1 V to 1.0 V in ten steps, each timed   1,140 ns
+tuning     VCTRL from 0.1 V to 1.0 V in ten steps, each timed   1,545 ns
            over its last five periods
-phases     tuned, gap, width, width spread and 20-80% edges     150 ns plus 60
+phases     tuned, gap, width, width spread and 20-80% edges     20 ns plus 26
            of all eight phases                                  periods
-current    tuned, VDD current over whole periods, a 10 mV tone  150 ns plus 60
+current    tuned, VDD current over whole periods, a 10 mV tone  20 ns plus 26
            at Fo + 3 MHz on VIN                                 periods
 startup    VDD ramps at 0.1 V and 1.0 V and a third-mode        3 x (500 ns to
            seeded start at 0.1 V, each up to 1,000 ns after     1,000 ns) and
            the ramp                                             2 ramps
-pushing    tuned, VDD stepped by +60 mV, back and -60 mV, each  4 x (150 ns
-           level settled for 150 ns and timed over 55 periods   plus 55 periods)
+pushing    the nominal supply and 60 mV above and below it,     3 x (20 ns plus
+           each from the state settled at that supply           26 periods)
 =========  ===================================================  ==============
+
+The swing reference filter settles with a time constant of about 800 ns after
+a supply step (budget report, section 7.6), so the pushing bench reads each
+supply level from a state settled from its own operating point at the
+nominal control, where that filter already holds its final value. Where
+those states are refused, the bench steps the supply in one run with holds
+of 150 ns, which reads each level about 0.1% short. The hold of each tuning
+step is four time constants of the tail loop at ss_hot (33 ns) and five
+periods of a 250 MHz clock.
 
 The ramps start from zero everywhere, where the ring is exactly balanced, so
 cell 0 is seeded with 0.5 mV. A start counts as settled only where the mean
