@@ -1,5 +1,12 @@
 * current.sp   supply current of npath_bpf at one clock frequency
 
+* One thread a run. ngspice otherwise starts a thread for each core it may
+* use, and on a shared machine those threads spin while other runs hold the
+* cores.
+.control
+set num_threads=1
+.endc
+
 * ------------------------------------------------------------------------------
 * Settings
 * ------------------------------------------------------------------------------

@@ -1,5 +1,12 @@
 * delay_cell.sp   gain, ring frequency and delay of the delay cell
 
+* One thread a run. ngspice otherwise starts a thread for each core it may
+* use, and on a shared machine those threads spin while other runs hold the
+* cores.
+.control
+set num_threads=1
+.endc
+
 .param itail_ua=250 vsw=0.5
 
 Vdd      vdd 0 {vdd}

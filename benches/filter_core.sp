@@ -1,5 +1,12 @@
 * filter_core.sp   series resistance and node capacitances of the filter core
 
+* One thread a run. ngspice otherwise starts a thread for each core it may
+* use, and on a shared machine those threads spin while other runs hold the
+* cores.
+.control
+set num_threads=1
+.endc
+
 Xfc   vin vout g0 g1 g2 g3 g4 g5 g6 g7 vdd 0 filter_core
 Vdd   vdd 0 {vdd}
 Vin   vin 0 dc 0.30

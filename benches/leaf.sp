@@ -1,5 +1,12 @@
 * leaf.sp   on-resistance, capacitance and resistance of the leaf devices
 
+* One thread a run. ngspice otherwise starts a thread for each core it may
+* use, and on a shared machine those threads spin while other runs hold the
+* cores.
+.control
+set num_threads=1
+.endc
+
 Xsw   swd swg sws 0 sw_nmos
 Vdd   vdd 0 {vdd}
 Vg    swg 0 {vdd}

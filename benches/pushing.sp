@@ -1,5 +1,12 @@
 * pushing.sp   clock shift of npath_bpf for supply steps of 60 mV
 
+* One thread a run. ngspice otherwise starts a thread for each core it may
+* use, and on a shared machine those threads spin while other runs hold the
+* cores.
+.control
+set num_threads=1
+.endc
+
 * ------------------------------------------------------------------------------
 * Settings
 * ------------------------------------------------------------------------------
