@@ -7,6 +7,7 @@ Vs    sws 0 0.3
 Vd    swd 0 0.301
 
 .control
+set num_threads=1
 
 * Conduction over a gate ramp of 1 us, slow enough that the capacitive
 * currents stay under 0.1% of the channel current

@@ -7,6 +7,7 @@ Vs    sws 0 0.3
 Vd    swd 0 0.301
 
 .control
+set num_threads=1
 op
 let ron = 0.001 / abs(i(Vd))
 echo "ron_ohm = $&ron"
