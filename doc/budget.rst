@@ -414,3 +414,183 @@ rise of G0 64 ns after the step) and ff_cold at 500 MHz and at 0.4 V (within
 4 ns). CK then stops, HOLD rises to VDD through its pull-up and the start-up
 bypass closes again, so those runs do not show the working block and are
 left out of the table. The 300 MHz run at ff_cold was not made.
+
+
+8. Settled starts and run lengths
+=================================
+
+The clocked benches (phases, current and pushing) start from a settled state
+of the command circuit for their corner and Fo, applied with ``.ic`` by the
+runner ``benches/clocked.tcl``, and time 20 periods after a settle of 20 ns
+(command circuit, section 2). ``char/state.tcl`` writes the 21 states of
+``benches/state/`` from bench ``settle``: nine nominal states, each tuned from
+the VCTRL table after a kicked start and 400 ns of settle, and the supply
+levels 60 mV above and below the corner supply at 300 MHz and 500 MHz, each
+run once at the nominal control from its own operating point. The states
+name commit 11f7e4e. Their nine nominal runs took 19.3 minutes of wall time
+and 71 CPU minutes on 8 cores beside other work, and the twelve levels, made
+in two calls, about 58 CPU minutes.
+
+The swing reference settles with a time constant of 0.58 us to 0.82 us
+after a supply step (section 7.6), so four time constants do not fit a CI
+run. Each supply level of the pushing bench is therefore read from its own
+settled state, which puts the filtered node at its final value from the
+operating point. At tt and 500 MHz these levels gave 503.46 MHz and
+496.72 MHz, and at ss_hot 520.27 MHz and 473.62 MHz, against 503.438 MHz,
+496.747 MHz, 520.248 MHz and 473.560 MHz fitted to the end of the 2,500 ns
+step runs of section 7.6, which agree within 0.013%.
+
+Every bench deck sets ``num_threads=1``. Without it ngspice starts a thread
+for each core of its affinity mask, whatever OMP_NUM_THREADS says. One warm
+phases run at tt and 500 MHz took 30 s of CPU time held to one core, 31 s on
+two free cores, and 364 s on two cores that another run already held,
+because the idle thread spins. With the setting it took 25.7 s on two cores.
+The CI run of commit 0fefb1d had no such setting.
+
+
+8.1 Runs of each bench
+----------------------
+
+The runs of the rows on the schematic in one CI run are given in the
+following table. The CPU time of a run is its wall time in the CI run of
+commit 7eed4da held to six cores, where no more runs than cores ran at once,
+each in one thread. The simulated time counts the tuning and timing of every
+run, not its operating point.
+
+============================  ====  ==================  ========  ========
+Bench                         Runs  Simulated each      CPU (s)   s per ns
+============================  ====  ==================  ========  ========
+tuning, 3 corners             3     1,545 ns            2,002     0.43
+phases, 2 Fo at 3 corners     6     72 ns to 107 ns     283       0.5
+phase_gap_mc, 30 samples      30    182 ns              2,164     0.40
+current, 3 corners            3     72 ns               109       0.5
+pushing, 3 levels, 2 Fo at    18    72 ns to 107 ns     608       0.4
+3 corners
+startup, 3 starts at 3        3     3 x 1,100 ns        2,487     0.25
+corners
+Total                         63    about 21,000 ns     7,653
+============================  ====  ==================  ========  ========
+
+The short runs cost more per ns, because each carries an operating point of
+several seconds. The startup runs are cheaper per ns, because the ring is
+quiet for most of the ramp. Only the seeded start at tt ended early, so the
+early stop saved about 3% of the startup time (command circuit, section 2).
+Eight of the nine starts have windows that disagree or phases out of order
+1 us after their ramp, so they run to the length of the rule.
+
+
+8.2 Checks of the levers
+------------------------
+
+The new start was set against the old one at one point of each bench, with
+the same timing window. The old start is the kick from the operating point
+with a settle of 150 ns and tuning from the table, which the runner still
+takes where no state is usable. The runs were made by ``signoff sim`` at
+commit ef6b4ab (phases and current, 21-period windows) and 3e992e6
+(pushing). The figures are given in the following table.
+
+=====================  ===============  ===============  ========  ==========
+Figure                 Old start        New start        Change    Tolerance
+=====================  ===============  ===============  ========  ==========
+Fo, tt, 500 MHz        500.35 MHz       500.38 MHz       0.006%    0.05%
+Least gap, tt, 500     -11.26 ps        -10.18 ps        1.08 ps   1 ps
+MHz
+Current, tt, 500 MHz   3.6690 mA        3.6722 mA        0.087%    0.5%
+Pushing, ss_hot, 500   5.409%           5.277%           0.132%    0.05%
+MHz
+=====================  ===============  ===============  ========  ==========
+
+Two changes exceed their tolerance. The least gap is the least of about 160
+pulse gaps, which scatter by about 4 ps from pulse to pulse at the 50 ps
+step, so the least of two runs from different starts differs by about that
+much. The gaps of phase pair 0 alone spread over about 8 ps in each run
+(-12.3 ps to -4.2 ps with the old start, -13.4 ps to -5.5 ps with the new). The
+pushing figure changed because the old stepped run read each level 150 ns
+after the step, before the swing reference had settled. The new figure
+agrees with the fitted final values of the 2,500 ns step runs of section 7.6
+(-5.287%) within 0.01% of absolute value, while the old one is 0.12% off.
+
+
+8.3 Row figures before and after
+--------------------------------
+
+Every row figure on the schematic in the CI run of commit 0fefb1d (first
+schematic, old starts, 60-period windows) and in the CI run of commit
+7eed4da (settled states, 20 periods with a quarter to spare, settled supply
+levels) is given in the following table, as tt / ss_hot / ff_cold.
+
+=====================  ===========================  ===========================
+Row                    0fefb1d                      7eed4da
+=====================  ===========================  ===========================
+fo_low (MHz)           262.5 / 247.7 / 0            262.5 / 247.7 / 0
+fo_high (MHz)          707.0 / 512.4 / 905.2        707.0 / 512.4 / 905.7
+tuning_monotonic       1 / 1 / 0                    1 / 1 / 0
+pushing_300 (%)        100 / 0.80 / 0.70            100 / 0.65 / 100
+pushing_500 (%)        0.86 / 5.40 / 100            0.72 / 5.28 / 100
+supply_current (mA)    3.67 / 4.18 / 3.37           3.67 / 4.18 / 3.38
+phase_gap, 300 MHz     149.2 / -19.6 / 24.7         150.7 / -19.4 / 92.4
+(ps)
+phase_gap, 500 MHz     -15.0 / -108.0 / 155.9       -10.2 / -107.7 / 155.9
+(ps)
+phase_gap_mc (ps)      sample 18 stopped            -1000 (15 of 30 samples
+                                                    more than 2% off Fo)
+startup                void                         0 / 0 / 0
+startup_time (ns)      void                         1000 / 1000 / 1000
+=====================  ===========================  ===========================
+
+The changes beyond the tolerances of section 8.2 have these causes.
+
+- Pushing moved by the settled levels. At tt and 300 MHz and at ff_cold the
+  phases stop at the supply plus 60 mV (G0 to G7 swing 18 mV at tt, 1.26 V
+  and 0.153 V of control), which the old stepped runs read as an untimed
+  window. At ff_cold and 300 MHz the old run held the clock at 704 MHz and
+  the new one at 553 MHz, the nominal state's nearest timed run.
+- The least gap at 300 MHz at ff_cold moved with that clock (553 MHz against
+  704 MHz). At tt and 500 MHz it moved by the pulse scatter of section 8.2.
+- phase_gap_mc now times each sample without retuning. Mismatch moves the
+  clock by -7.6% to +5.2% at the nominal control, so 15 samples fail on
+  their tuning error, and the measured gaps of all 30 lie from -121.0 ps to
+  -25.1 ps against -10.2 ps at the nominal point.
+
+
+8.4 CI time
+-----------
+
+``.ci/run`` on a clean clone of commit 7eed4da, with an empty HOME and a
+read-only copy of the shared folder, held to six cores by taskset, took
+2,381 s of wall time and 8,972 s of CPU time (150 CPU minutes), and ended
+with 990 tests passed and SIGNOFF OPEN. The spec runs of section 8.1 took
+7,653 s of it and the replica fault, whose netlist refuses the states and
+so runs the stepped pushing bench from the kick at three corners, about
+1,300 s. The same run held to two cores ran beside it on the other two
+cores and had reached the startup bench after 64 minutes, so it will exceed
+the 45 minutes asked of this step and the 60-minute limit. The CI time is
+therefore still over the plan's goal of 100 CPU minutes by half, and the
+cost per simulated ns of section 7 is the reason: the runs of section 8.1
+simulate about 21,000 ns, half the recount of the plan, at 0.25 s to 0.5 s
+per ns.
+
+
+8.5 Projection
+--------------
+
+The next steps add the runs given in the following table, at the costs
+measured above (0.45 s per ns for a tuned run of the schematic) and at the
+plan's 0.25 s per ns for the extracted netlist with merged fingers.
+
+==============================================  ====  =========  ===========  ===========
+Item                                            Runs  Simulated  Schematic    Extracted
+                                                      each       (CPU min)    (CPU min)
+==============================================  ====  =========  ===========  ===========
+This CI run                                                      150
+tones, 3 Fo at 3 corners (issue 15)             9     800 ns     54           30
+tones for the switch-width and XOR-open         15    800 ns     90           50
+fault entries at 3 corners
+Total with the tones rows                                        294          230
+==============================================  ====  =========  ===========  ===========
+
+Without a lower cost per ns the tones rows double the CI time. The device
+budget of section 7.5 with trtol = 15 (about 0.14 s per ns, once the step
+halving with the real clock allows that setting) would bring the runs of
+this CI run to about 50 CPU minutes and the tones rows to about 60 more,
+which meets the goal of 100 CPU minutes with no margin.
