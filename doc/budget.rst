@@ -592,5 +592,5 @@ Total with the tones rows                                        294          23
 Without a lower cost per ns the tones rows double the CI time. The device
 budget of section 7.5 with trtol = 15 (about 0.14 s per ns, once the step
 halving with the real clock allows that setting) would bring the runs of
-this CI run to about 50 CPU minutes and the tones rows to about 60 more,
-which meets the goal of 100 CPU minutes with no margin.
+this CI run to about 50 CPU minutes and add about 45 for the tones rows,
+which meets the goal of 100 CPU minutes with little margin.
