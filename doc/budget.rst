@@ -562,9 +562,10 @@ read-only copy of the shared folder, held to six cores by taskset, took
 with 990 tests passed and SIGNOFF OPEN. The spec runs of section 8.1 took
 7,653 s of it and the replica fault, whose netlist refuses the states and
 so runs the stepped pushing bench from the kick at three corners, about
-1,300 s. The same run held to two cores ran beside it on the other two
-cores and had reached the startup bench after 64 minutes, so it will exceed
-the 45 minutes asked of this step and the 60-minute limit. The CI time is
+1,300 s. The same clone held to two cores (taskset -c 0,1), run beside it on
+the other cores, took 5,475 s of wall time (91 minutes) and 8,781 s of CPU
+time with the same result, against the 45 minutes asked of this step and the
+60-minute limit. The CI time is
 therefore still over the plan's goal of 100 CPU minutes by half, and the
 cost per simulated ns of section 7 is the reason: the runs of section 8.1
 simulate about 21,000 ns, half the recount of the plan, at 0.25 s to 0.5 s
