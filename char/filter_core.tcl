@@ -516,6 +516,10 @@ proc core_report {results tones crossings gaps model specs conditions corners co
     lappend lines {*}[core_tones_verdict $tones $corners $core_tones_fos $specs \
         "at every corner and clock frequency: loss, rejection and centre offset\
         at 300, 400 and 500 MHz, and Q at 400 MHz"]
+    lappend lines {*}[delay_paragraph "With the block's own clock in place of\
+        the ideal clocks, ``npath_bpf`` misses the loss at ss_hot, where adjacent\
+        phases overlap, and the rejection at ff_cold and 500 MHz, where the\
+        phases are narrow (``signoff/pending``)."]
 
     # Crossings
     lappend lines "" {*}[delay_heading "7. Response at the crossings" =]

@@ -21,7 +21,9 @@ The bias is made as follows.
 
 - IREF flows into a diode (XMI) whose gate is low-pass filtered (XRG, XCG)
   and mirrored into the swing reference, the OTA tails, the bias of the
-  V-to-I OTA and the offset current.
+  V-to-I OTA and the offset current. Every bench of the project sinks
+  20 uA into IREF from a source referred to VDD. Fo follows this current,
+  so the VCTRL table and every figure of this document hold for 20 uA only.
 - The swing reference REF is VDD less IREF times an rppd resistor (XRS),
   about 0.48 V at tt, filtered by XRF and a MIM capacitor to VDD (XCF).
 - A replica half-cell (XR, a ``delay_cell`` with one input at VDD) carries a
@@ -192,10 +194,13 @@ Edge, 500 MHz (ps)  52.1       62.3       41.0
 Width spread, 500   0.39 %     0.15 %     1.20 %
 ==================  =========  =========  =========  =============
 
-At ff_cold the ring starts late and with its phases out of order at VCTRL
-of 0.3 V and below, so the tuning reaches no Fo under 553 MHz there, and the
-figures marked * were taken on a clock left at 704 MHz. A pushing figure of
+At ff_cold and VCTRL of 0.3 V and below the phases are missing or out of
+order, so the tuning reaches no Fo under 553 MHz there, and the figures
+marked * were taken on a clock left at 704 MHz. The ring runs there, but at
+the low tail current the XNOR outputs do not fall, and at 0.1 V G0 stays at
+0 V. With the drawn ``delay_cell`` in place of its schematic, Fo at 1.0 V
+falls under 500 MHz at ss_hot, so fo_high misses there. A pushing figure of
 100 % is a supply level at which phase 0 could not be timed. The start-up
-figures of that run are void, because the deck wrote its files under a
-wrong name, which was mended afterwards and not run again. Every figure that
-misses its row is listed in ``signoff/pending``.
+figures of that run are void, because the deck wrote its files under a wrong
+name. The start-up figures of later runs are given in ``signoff/pending``.
+Every figure that misses its row is listed in ``signoff/pending``.

@@ -644,7 +644,8 @@ the following table, and their status is explained in section 5.1.
        early-stopping starts, the cost per simulated ns measured by part,
        and a device budget for the revisions.
      - The budget report (sections 7 and 8) and the CI runs it names, under
-       ``unbuilt:budget_report`` while CI exceeds its limit.
+       ``unbuilt:budget:cost_per_ns`` and ``unbuilt:budget:ci_time`` while
+       CI exceeds its limit.
      - Partly covered
    * - U4
      - The third-mode seed has no fundamental component, so the third mode
@@ -674,3 +675,29 @@ budget report, sections 7 and 8.
 windows that agreed from 650 ns after the start with the phases out of
 order, so a rule on the windows alone would have stopped it there. The new
 startup deck ran it to 1000 ns.
+
+
+6. Findings on the block's own clock
+====================================
+
+The finding on the drawn ring cell and the block's own clock is given in the
+following table.
+
+.. list-table:: Findings on the block's own clock
+   :header-rows: 1
+   :widths: 5 35 8 20 20 12
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - V1
+     - The drawn ``delay_cell`` takes fo_high under 500 MHz at ss_hot, ff
+       transistors lose the low end of the tuning, and the block's clock
+       misses loss at ss_hot and rejection at ff_cold.
+     - serious
+     - Ring and phase revisions
+     - ``signoff/pending``
+     - Open
